@@ -1,0 +1,108 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Review findings of the channel plan
+.. ----------------------------------------------------------------------------
+
+1 Design Review
+===============
+
+The plan was reviewed twice by reviewers who had no part in it and were given
+only the requirement and the plan. They worked cases through by hand, and each
+finding below held for the plan as it then stood. The table gives the failing
+case, its severity, the fix taken into the design, and the bench or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reverse phase timed by gate delays against the coil's L/R. At slow the
+       current overshoots and a third lobe refires ST_H, so the next falling
+       edge is lost. At fast a third of the peak is left and decays slowly,
+       so the fall is slower than the rise.
+     - serious
+     - The reverse phase at code 01 ends short of the zero crossing at every
+       corner and the rest decays through small freewheel switches with a
+       loop resistance several times the drive loop. The stretcher is
+       non-retriggerable.
+     - counter bench at every corner (slope ratio, false edges, current left
+       after the reverse phase); prbs7 at every corner; ``make counter-codes``
+       (codes 00 and 11 at slow and fast, section 3 of the datasheet).
+   * - 2
+     - Schmitts bistable at power-up. ST_H comes up fired, the latch is set
+       with IN low, and OUT is the inverse of IN from then on.
+     - serious
+     - rx_por holds both Schmitts at rest through their hold devices and the
+       latch reset until V_mid has settled. Every stretcher pulse holds both
+       Schmitts, so the one that fired is cleared within its own blanking.
+     - startup row at every corner; the project row startup_fired, which
+       fires ST_H at release and needs correct data from the second edge.
+   * - 3
+     - Counter lobe about twice the signal at E, so E falls below -0.5 V at
+       fast. At slow the short lobe is filtered to 0.18 to 0.26 V and stays
+       above threshold for less than t_d. At slow_cold a threshold set by
+       device ratios rises with Vth.
+     - serious
+     - The high-pass divides by about 0.7 into a light shunt, R_term near
+       75 Ohm damps the coil, and the Schmitt thresholds are set by a
+       resistor divider around a mid-supply inverter, so they track V_mid.
+     - prbs7 and cmti at slow and slow_cold; the project rows on the lowest
+       and highest E of the counter bench at every corner.
+   * - 4
+     - The calibration logic had no supply or clock, and a gated IN lost an
+       edge during calibration and at handover.
+     - major
+     - The logic runs from VDD_CORE on CLK and fires refresh pulses of IN's
+       present polarity, so IN is never gated.
+     - not built yet; listed in signoff/pending.
+   * - 5
+     - CPU time of the long benches with a capped step was 108 to 139
+       minutes before faults.
+     - major
+     - Quiet stretches run on ngspice's own step control with a large tmax,
+       the supply bench covers one 2 us period, and faults aim at short
+       benches.
+     - the CI run, whose CPU times the README records.
+   * - 6
+     - The blanking window is narrow once a slow transmitter meets a fast
+       receiver, and the locked corners put both dies at one corner.
+     - minor
+     - W_b comes from an rppd and cap_cmim timer centred on the counter-lobe
+       timing.
+     - crossed-corner runs of each block's shortest bench; the crossing bench
+       is not built yet and is listed in signoff/pending.
+   * - 7
+     - A refresh pulse close to an asynchronous IN edge. A refresh lobe that
+       lands inside the other lobe's blanking, or whose counter lobe follows
+       the end of it, leaves OUT at the wrong level until a later edge.
+     - serious
+     - The calibration logic gets a busy output, and the gate driver holds IN
+       static from before the first refresh until 2 ns after the last. The
+       rule stands in the datasheet's calibration section.
+     - not built yet; a transmitter bench with refresh active is listed in
+       signoff/pending with the calibration logic.
+   * - 8
+     - The slow-corner signal lobe is too short to fire a Schmitt under
+       common mode. The budget compared only the peak, while the lobe is
+       above V_t plus common mode plus 50 mV for about 0.1 ns against a
+       t_d of 0.2 ns.
+     - serious
+     - The time above threshold is budgeted. The bridge is sized for a
+       lower drive loop resistance, which lengthens the lobe, and the
+       front end divides by about 0.7 instead of 0.5.
+     - prbs7 and cmti at slow and slow_cold.
+   * - 9
+     - The coil current drives t1 below ground and t2 above VDD_TX at each
+       reversal, and the freewheel current asks for -1.7 V at t1, which
+       forward-biases drain junctions and injects into the substrate.
+     - serious
+     - The bridge switches drop less than 0.5 V at the peak current, and the
+       freewheel phase keeps the low-side switch of the negative end on and
+       puts its resistance between the other end and ground.
+     - the project rows on the lowest and highest t1 and t2 of the counter
+       bench at every corner.
