@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/altispan.toml
 STIMULI := build/stim/.done
 
-.PHONY: all stimuli test prbs7 signoff clean
+.PHONY: all stimuli test prbs7 signoff counter-codes clean
 
 all: stimuli
 
@@ -28,6 +28,14 @@ prbs7: stimuli
 # whole sign-off
 signoff: stimuli
 	signoff run $(CONFIG)
+
+# counter bench at delay codes 00 and 11, slow and fast corners (outside CI)
+counter-codes: stimuli
+	mkdir -p build/records
+	signoff sim $(CONFIG) counter --corner slow,fast --at code1=0 --at code0=0 \
+		| tee build/records/counter_code00.txt
+	signoff sim $(CONFIG) counter --corner slow,fast --at code1=1 --at code0=1 \
+		| tee build/records/counter_code11.txt
 
 clean:
 	rm -rf build

@@ -2,9 +2,9 @@ startup_fired bench: ST_H fired as the power-on reset releases
 * ----------------------------------------------------------------------------
 * startup_fired.sp    Recovery from a Schmitt fired at power-up
 * ----------------------------------------------------------------------------
-* A bench current pulls E above the ST_H threshold from the supply ramp until
-* after the power-on reset has released, so ST_H comes up fired and sets the
-* latch with IN low. Data must be received correctly from the second edge.
+* A bench switch holds ST_H's output in the fired state from the supply
+* ramp until after the power-on reset has released, so the latch comes up
+* set with IN low. Data must be received correctly from the second edge.
 
 .include channel.sp
 .include ../build/stim/delay_16.sp
@@ -13,7 +13,9 @@ startup_fired bench: ST_H fired as the power-on reset releases
 Vground     gnd_tx 0       0
 
 * forced firing
-Iforce      0 xchannel.xrx.xcore.e  PWL(0 0 20n 0 20.1n 60u 280n 60u 280.1n 0)
+.model force_switch sw vt=0.5 vh=0.1 ron=200 roff=1e12
+Sforce      xchannel.xrx.xcore.fire_h_n 0 force 0  force_switch
+Vforce      force 0  PWL(0 1 280n 1 280.1n 0)
 
 * data
 Xpattern    pattern gnd_tx  stim_delay_16

@@ -16,14 +16,15 @@ Rsource     pattern in      200
 * code 01
 Xchannel    in gnd_tx vdd_tx out vdd_tx gnd_tx vdd 0      channel
 
-* average over one period, both edges inside
-.meas tran i_tx        avg i(vtx_supply)  from=290n to=2290n
-.meas tran i_rx        avg i(vrx_supply)  from=290n to=2290n
-.meas tran current_ma  param='-(i_tx + i_rx) * 1e3'
-
 .control
 save v(in) v(gnd_tx) v(out) i(vtx_supply) i(vrx_supply)
 tran 1n 2300n 0 2n
+
+* average over one period, both edges inside
+meas tran i_tx avg i(vtx_supply) from=290n to=2290n
+meas tran i_rx avg i(vrx_supply) from=290n to=2290n
+let current_ma = -(i_tx + i_rx) * 1e3
+print current_ma
 .endc
 .include record.sp
 

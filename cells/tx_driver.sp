@@ -148,30 +148,30 @@ XMbWf4N wf       wf_3     gnd_tx   gnd_tx  sg13_hv_nmos w=190u  l=0.45u ng=8
 
 * P1 on = dr + wf, NOR2
 XMp1Na  gp1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; 6 pF of P1 gate down in about 0.1 ns
-XMp1Nb  gp1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20
+XMp1Nb  gp1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=200u  l=0.45u ng=8  ; slower, P1 waits for N1 to let go
 XMp1Pa  gp1_p    dr       vdd_tx   vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30 ; series pair, P1 off in about 0.15 ns
 XMp1Pb  gp1      wf       gp1_p    vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 
 * P2 on = df + wr, NOR2
 XMp2Na  gp2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; as the P1 driver
-XMp2Nb  gp2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20
+XMp2Nb  gp2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=200u  l=0.45u ng=8
 XMp2Pa  gp2_p    df       vdd_tx   vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 XMp2Pb  gp2      wr       gp2_p    vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 
 * N1 on = not (dr + wf + z1), NOR3
-XMn1Pa  gn1_p1   z1       vdd_tx   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24 ; three in series, N1 on as the reverse opens
-XMn1Pb  gn1_p2   wf       gn1_p1   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
-XMn1Pc  gn1      dr       gn1_p2   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
+XMn1Pa  gn1_p1   z1       vdd_tx   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16 ; three in series, N1 on once P1 is off
+XMn1Pb  gn1_p2   wf       gn1_p1   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
+XMn1Pc  gn1      dr       gn1_p2   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
 XMn1Na  gn1      z1       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6  ; N1 off before P1 conducts
-XMn1Nb  gn1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
+XMn1Nb  gn1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12 ; N1 off before P1 on
 XMn1Nc  gn1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
 
 * N2 on = not (df + wr + z2), NOR3
-XMn2Pa  gn2_p1   z2       vdd_tx   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24 ; as the N1 driver
-XMn2Pb  gn2_p2   wr       gn2_p1   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
-XMn2Pc  gn2      df       gn2_p2   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
+XMn2Pa  gn2_p1   z2       vdd_tx   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16 ; as the N1 driver
+XMn2Pb  gn2_p2   wr       gn2_p1   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
+XMn2Pc  gn2      df       gn2_p2   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
 XMn2Na  gn2      z2       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
-XMn2Nb  gn2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
+XMn2Nb  gn2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12
 XMn2Nc  gn2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
 
 * Nfw1 on = not (s_g + dr + wf), NOR3
@@ -180,7 +180,7 @@ XMf1Pb  gf1_p2   wf       gf1_p1   vdd_tx  sg13_hv_pmos w=150u  l=0.4u  ng=6
 XMf1Pc  gf1      dr       gf1_p2   vdd_tx  sg13_hv_pmos w=150u  l=0.4u  ng=6
 XMf1Na  gf1      s_g      gnd_tx   gnd_tx  sg13_hv_nmos w=40u   l=0.45u ng=2  ; Nfw1 off as P1 turns on
 XMf1Nb  gf1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=40u   l=0.45u ng=2
-XMf1Nc  gf1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=40u   l=0.45u ng=2
+XMf1Nc  gf1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=100u  l=0.45u ng=4
 
 * Nfw2 on = not (ns_g + df + wr), NOR3
 XMf2Pa  gf2_p1   ns_g     vdd_tx   vdd_tx  sg13_hv_pmos w=150u  l=0.4u  ng=6
@@ -188,7 +188,7 @@ XMf2Pb  gf2_p2   wr       gf2_p1   vdd_tx  sg13_hv_pmos w=150u  l=0.4u  ng=6
 XMf2Pc  gf2      df       gf2_p2   vdd_tx  sg13_hv_pmos w=150u  l=0.4u  ng=6
 XMf2Na  gf2      ns_g     gnd_tx   gnd_tx  sg13_hv_nmos w=40u   l=0.45u ng=2
 XMf2Nb  gf2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=40u   l=0.45u ng=2
-XMf2Nc  gf2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=40u   l=0.45u ng=2
+XMf2Nc  gf2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=100u  l=0.45u ng=4
 
 * ----------------------------------------------------------------------------
 * Bridge
