@@ -50,8 +50,12 @@ def delays(result):
     return max(delay), max(distortion, default=0.0)
 
 
-def slope_ratio(time, current, floor=0.05):
-    """Worst ratio of 20-80 % rise time to 80-20 % fall time over the current pulses of either sign."""
+def slope_ratio(time, current, floor=0.05, least=0.5):
+    """Worst ratio of 20-80 % rise time to 80-20 % fall time over the drive pulses of either sign.
+
+    A drive pulse peaks above least times the largest peak. Smaller lobes,
+    such as a current that overshoots the zero line, are not drive pulses.
+    """
     peak = max(abs(value) for value in current)
     if peak == 0:
         raise MeasureError("the coil current is zero throughout")
@@ -76,6 +80,8 @@ def slope_ratio(time, current, floor=0.05):
         stamps = time[begin - 1:end + 1]
         top = max(magnitude)
         summit = magnitude.index(top)
+        if top < least * peak:
+            continue
 
         def when(level, indices):
             for index in indices:

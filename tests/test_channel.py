@@ -152,6 +152,12 @@ def test_slope_ratio_takes_the_worst_pulse_in_either_order():
         assert slope_ratio(*pulses(first, shifted)) == pytest.approx(0.5, rel=1e-9)
 
 
+def test_overshoot_lobe_is_not_a_drive_pulse():
+    drive = triangle(1e-9, 0.4e-9, 0.2e-9, 0.15)
+    overshoot = triangle(1.7e-9, 0.3e-9, 0.6e-9, -0.05)
+    assert slope_ratio(*pulses(drive, overshoot)) == pytest.approx(2.0, rel=1e-9)
+
+
 def test_slope_ratio_of_a_pulse_cut_by_the_end_fails():
     with pytest.raises(MeasureError):
         slope_ratio([0, 1e-9, 2e-9], [0.0, 0.1, 0.1])

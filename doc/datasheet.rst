@@ -1,0 +1,182 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    Altispan isolator channel datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================
+Altispan 500 Mb/s Isolator Channel
+=====================================
+
+1 Description
+=============
+
+Altispan carries one logic signal across a galvanic barrier at up to
+500 Mb/s for a gate-driver chip on IHP SG13G2. The transmitter turns every
+edge of IN into one current pulse in the transmitter coil. The receiver coil
+sees the derivative of that current, a signal lobe followed by an opposite
+counter lobe, and a counter-pulse immune receiver turns the first lobe into
+an output edge and blanks the second. The receiver follows the CPIR scheme
+of Kagaya, Miyazaki, Takamiya and Sakurai, "A 500-Mbps Digital Isolator
+Circuits using Counter-Pulse Immune Receiver Scheme for Power Electronics",
+section III.
+
+The transmitter runs from VDD_TX (3.0 to 3.6 V) in sg13_hv devices, the
+receiver from VDD_RX (1.08 to 1.32 V) in sg13_lv devices. The coil pair is
+two 250 um coils outside the core, modelled as 5 nH with 3.93 Ohm each.
+
+2 Ports
+=======
+
+The transmitter top cell ``tx`` and the receiver top cell ``rx`` have the
+following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Direction
+     - Function
+   * - tx
+     - in
+     - input
+     - data, VDD_TX logic levels
+   * - tx
+     - refresh
+     - input
+     - every transition fires one drive pulse of IN's present polarity
+   * - tx
+     - code1, code0
+     - input
+     - reverse-phase delay code, 01 unless calibrated
+   * - tx
+     - t1, t2
+     - output
+     - H-bridge outputs to the transmitter coil
+   * - tx
+     - vdd_tx, gnd_tx
+     - supply
+     - transmitter supply and ground
+   * - rx
+     - coil_p
+     - input
+     - live end of the receiver coil
+   * - rx
+     - coil_n
+     - input
+     - grounded end of the receiver coil, tied to gnd in the front end
+   * - rx
+     - out
+     - output
+     - received data, VDD_RX logic levels
+   * - rx
+     - vdd, gnd
+     - supply
+     - receiver supply and ground
+
+3 Operation
+===========
+
+3.1 Transmitter
+---------------
+
+tx_edge buffers IN and refresh and toggles a transition signal on each of
+their edges. A pulse of width T_A follows each toggle and is steered to
+drive_p when IN is high and to drive_n when it is low, so both data edges
+take the same path. tx_fall_delay delays each drive pulse by T_B(code) to
+give rev_p and rev_n. tx_driver forms the reverse window where rev is high
+and its drive pulse already low, buffers the drive and reverse windows in
+four equal chains, and switches the H-bridge.
+
+A rising edge drives t1 high and t2 low for T_A (drive), reverses the bridge
+for T_B (reverse), and then lets the rest of the coil current decay through
+N1 and a 16 Ohm freewheel resistor from t2 to ground (freewheel). A falling
+edge mirrors this. The reverse phase at code 01 ends before the coil current
+crosses zero, and the freewheel resistance sits at the positive end of the
+coil, so neither bridge node is pulled below ground by the freewheel current.
+tx_por holds all bridge switches off but the freewheel ones while VDD_TX
+ramps, and resets the freewheel state to that of a falling edge.
+
+3.2 Receiver
+------------
+
+rx_frontend terminates the coil in 74 Ohm and couples the live end to E
+through 294 fF into a light shunt, so E carries about 0.7 of the coil
+voltage on a mid-supply bias V_mid. ST_H fires when E rises above
+V_mid + V_t and ST_L when E falls below V_mid - V_t. Each Schmitt is a
+balanced inverter pair closed by a resistor divider from E, so V_t follows
+V_mid and VDD. A firing starts its stretcher, whose rppd and cap_cmim timer
+gives a non-retriggerable blanking pulse of W_b. While either blanking pulse
+runs, both Schmitts are held at rest through devices inside their loops.
+This blanks the other Schmitt against the counter lobe and clears the one
+that fired, so no Schmitt stays fired past its own blanking. ST_H sets the
+output latch and ST_L resets it. rx_por holds both Schmitts at rest and the
+latch reset until V_mid has settled.
+
+3.3 Calibration and refresh
+---------------------------
+
+The start-up calibration of the delay code is not built yet. When it is, it
+fires refresh pulses, which carry IN's present polarity, so OUT does not
+change. A refresh lobe close to an IN edge can still land inside the other
+lobe's blanking, or place its counter lobe just after it, and leave OUT wrong
+until a later edge. The calibration therefore gets a busy output, and the
+gate driver must hold IN static from before the first refresh until 2 ns
+after the last.
+
+4 Characteristics
+=================
+
+The table below gives the figures of the last full run, on the schematic
+with estimated wire loads, at the corners of section 5. The README names the
+run. A dash marks a corner at which the row is not taken.
+
+.. include:: results.rst
+
+5 Verification
+==============
+
+The benches run at four corners, listed below. VDD is the receiver supply;
+the transmitter supply and the coupling factor k follow the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD_RX
+     - VDD_TX
+     - Temperature
+     - k
+   * - tt
+     - tt
+     - 1.2 V
+     - 3.3 V
+     - 27 C
+     - 0.3
+   * - slow
+     - ss, passives wcs
+     - 1.08 V
+     - 3.0 V
+     - 125 C
+     - 0.2
+   * - slow_cold
+     - ss, passives wcs
+     - 1.08 V
+     - 3.0 V
+     - -40 C
+     - 0.2
+   * - fast
+     - ff, passives bcs
+     - 1.32 V
+     - 3.6 V
+     - -40 C
+     - 0.4
+
+Each bench ramps both supplies from zero in 10 ns, waits 300 ns for the
+power-on resets and the bias, and then applies its pattern. IN comes from a
+VDD_TX source with 100 ps edges through 200 Ohm, and OUT drives an
+sg13g2_inv_4 and 20 fF. An error is an IN edge without an OUT edge of the
+same sense within 3 ns, an OUT edge that no IN edge explains, or OUT at
+another level than IN when the pattern starts. The error count, the delay
+and the coil-current slopes are measured by ``measure/channel.py`` from the
+waveforms that each bench writes.

@@ -1,0 +1,85 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst    Design failures met and their fixes
+.. ----------------------------------------------------------------------------
+
+1 Design Failures
+=================
+
+Each failure below was met in simulation while the first cut was built. The
+cause and the fix are given, and an open failure says so.
+
+1.1 Reverse phase late and too long
+-----------------------------------
+
+The first transmitter formed the reverse pulse rev_p as a short logic pulse
+and stretched it into steps inside the driver. The path from rev_p to the
+bridge gates took about 0.7 ns against the 0.35 ns of the drive turn-off
+path, so P2 came on after the freewheel switch had taken the current, and
+the late reverse drove the coil current negative by 12 to 30 % at typical.
+The reversed current then pulled t1 and t2 to about -1.1 V. The driver was
+redrawn so that the reverse windows are formed before the buffer chains,
+and all four chains (drive and reverse, both polarities) are equal and
+equally loaded. A leg's two switches now change on one signal.
+
+1.2 Reverse pulse lost in the HV predriver
+------------------------------------------
+
+A reverse window of 60 to 150 ps does not survive a tapered chain of HV
+inverters, whose fan-out-of-four delay is 90 to 170 ps at typical. The P
+gates are 6 pF, so they need about 0.15 ns to switch each way. The window is
+therefore about 0.3 ns at the chain outputs at code 01, and the current left
+when P2 opens is set by the window and by the P2 gate edges together.
+
+1.3 Delay stage that integrated its input pulse
+-----------------------------------------------
+
+The first tx_fall_delay loaded a weak first inverter with the code
+capacitors. Its node never swung fully within the 0.5 ns drive pulse, so the
+output delay did not move with the load. The stages now swing fully and the
+code loads sit on the second of four stages, about 50 ps a code step at
+typical.
+
+1.4 Low-side switch late after power-up
+---------------------------------------
+
+The freewheel state s of the driver came up at random. With s set, the first
+rising edge found N2 off and turned it on only through a weakly buffered
+release signal about 0.4 ns late, which cut the first drive pulse to about
+half. hold now resets s, so the bridge starts as after a falling edge with
+IN low, and the release buffers were enlarged for refresh pulses of the same
+polarity.
+
+1.5 Shoot-through at the end of the drive phase
+-----------------------------------------------
+
+The low-side switch of the leg that leaves the drive turned on faster than
+the 4000 um PMOS of that leg turned off, and P2 turned on while N2 was still
+on. The transmitter drew 300 to 340 pC per edge at typical. The low-side
+turn-on and the reverse turn-on of the P gates were slowed, and the
+turn-off of N2 and of the freewheel switches was sped up, which gives 230 to
+270 pC per edge. Most of the rest is the charge of the 6 pF P gates and of
+their drivers.
+
+1.6 Comments read as netlist words
+----------------------------------
+
+Size comments written after an asterisk in the middle of a device line were
+read as subcircuit names by the sign-off netlister. Inline comments now start
+with a semicolon.
+
+1.7 Simulation time of the channel benches
+------------------------------------------
+
+The first channel had 383 MOS devices, 311 of them in the transmitter, and
+PRBS7 at 500 Mb/s had not finished after 10 minutes. Device evaluation took
+86 % of the run. The transmitter was reduced to about 200 devices (a single
+transition delay in tx_edge serves both edges and refresh), and the runs
+use reltol = 2e-3 with trtol = 10, which took a one-edge run from 27.7 s
+to 9.3 s with the printed extremes within 0.05 V and the residual current
+within 4 points of the run at reltol = 1e-4.
+
+1.8 Measures that read other measures
+-------------------------------------
+
+Netlist .meas lines whose window or parameter named another measure failed
+in ngspice's parameter pass. These measures now run in the control section.
