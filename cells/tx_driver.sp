@@ -26,14 +26,14 @@ XMiVfP  vf_in    rev_n    vdd_tx   vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1
 XMiVfN  vf_in    rev_n    gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
 
 * drive windows, dr_g = drive_p and not hold
-XMgDrP1 dr_p1    dr_in    vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1  ; series pair, twice the inverter
-XMgDrP2 dr_g     hold     dr_p1    vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMgDrN1 dr_g     dr_in    gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
-XMgDrN2 dr_g     hold     gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
-XMgDfP1 df_p1    df_in    vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMgDfP2 df_g     hold     df_p1    vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMgDfN1 df_g     df_in    gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
-XMgDfN2 df_g     hold     gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
+XMgDrP1 dr_p1    dr_in    vdd_tx   vdd_tx  sg13_hv_pmos w=18u   l=0.4u  ng=1  ; series pair, also drives the state latch
+XMgDrP2 dr_g     hold     dr_p1    vdd_tx  sg13_hv_pmos w=18u   l=0.4u  ng=1
+XMgDrN1 dr_g     dr_in    gnd_tx   gnd_tx  sg13_hv_nmos w=3.6u  l=0.45u ng=1
+XMgDrN2 dr_g     hold     gnd_tx   gnd_tx  sg13_hv_nmos w=3.6u  l=0.45u ng=1
+XMgDfP1 df_p1    df_in    vdd_tx   vdd_tx  sg13_hv_pmos w=18u   l=0.4u  ng=1
+XMgDfP2 df_g     hold     df_p1    vdd_tx  sg13_hv_pmos w=18u   l=0.4u  ng=1
+XMgDfN1 df_g     df_in    gnd_tx   gnd_tx  sg13_hv_nmos w=3.6u  l=0.45u ng=1
+XMgDfN2 df_g     hold     gnd_tx   gnd_tx  sg13_hv_nmos w=3.6u  l=0.45u ng=1
 
 * reverse windows, wr_g = rev_p and not drive_p and not hold
 XMgWrP1 wr_p1    vr_in    vdd_tx   vdd_tx  sg13_hv_pmos w=9u    l=0.4u  ng=1  ; three in series
@@ -55,42 +55,44 @@ XMgWfN3 wf_g     hold     gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
 
 * NOR latch, set by a rising-edge drive, reset by a falling-edge drive
 * and by hold, so the bridge starts as after a falling edge with IN low
-XMsP1   s_p1     df_g     vdd_tx   vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1  ; minimum, s may settle during drive
-XMsP2   s_p2     hold     s_p1     vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1
-XMsP3   s        ns       s_p2     vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1
-XMsN1   s        df_g     gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMsN2   s        ns       gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMsN3   s        hold     gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMnsP1  ns_p1    dr_g     vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMnsP2  ns       s        ns_p1    vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMnsN1  ns       dr_g     gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMnsN2  ns       s        gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMsP1   s_p1     df_g     vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1  ; settles within the drive phase
+XMsP2   s_p2     hold     s_p1     vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
+XMsP3   s        ns       s_p2     vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
+XMsN1   s        df_g     gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMsN2   s        ns       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMsN3   s        hold     gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMnsP1  ns_p1    dr_g     vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
+XMnsP2  ns       s        ns_p1    vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
+XMnsN1  ns       dr_g     gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMnsN2  ns       s        gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
 
 * state gated by hold, s_g = s and not hold, ns_g = not s and not hold
-XMsgP1  sg_p1    ns       vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=2  ; drives a freewheel NOR3 input
-XMsgP2  s_g      hold     sg_p1    vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=2
-XMsgN1  s_g      ns       gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
-XMsgN2  s_g      hold     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
-XMnsgP1 nsg_p1   s        vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=2
-XMnsgP2 ns_g     hold     nsg_p1   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=2
-XMnsgN1 ns_g     s        gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
-XMnsgN2 ns_g     hold     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
+XMsgP1  sg_p1    ns       vdd_tx   vdd_tx  sg13_hv_pmos w=40u   l=0.4u  ng=2  ; drives a NOR2 and a freewheel NOR3 input
+XMsgP2  s_g      hold     sg_p1    vdd_tx  sg13_hv_pmos w=40u   l=0.4u  ng=2
+XMsgN1  s_g      ns       gnd_tx   gnd_tx  sg13_hv_nmos w=8u    l=0.45u ng=1
+XMsgN2  s_g      hold     gnd_tx   gnd_tx  sg13_hv_nmos w=8u    l=0.45u ng=1
+XMnsgP1 nsg_p1   s        vdd_tx   vdd_tx  sg13_hv_pmos w=40u   l=0.4u  ng=2
+XMnsgP2 ns_g     hold     nsg_p1   vdd_tx  sg13_hv_pmos w=40u   l=0.4u  ng=2
+XMnsgN1 ns_g     s        gnd_tx   gnd_tx  sg13_hv_nmos w=8u    l=0.45u ng=1
+XMnsgN2 ns_g     hold     gnd_tx   gnd_tx  sg13_hv_nmos w=8u    l=0.45u ng=1
 
-* low-side release, z1 = not (s_g + df), z2 = not (ns_g + dr)
-* They take the buffered drive windows, so a low-side switch that carries
-* the drive current is never released before its reverse window opens.
-XMz1P1  z1_p1    s_g      vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1  ; a same-polarity pulse waits on it
-XMz1P2  z1_n     df       z1_p1    vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+* low-side release, z1 = not (s_g + df_g), z2 = not (ns_g + dr_g)
+* Three stages from the gated drive windows, one fewer than the chains, so
+* a low-side switch that carries the drive current lets go just before its
+* reverse window opens, and the far-end switch is released before a short
+* reverse window closes.
+XMz1P1  z1_p1    s_g      vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1  ; NOR2, same-polarity pulses wait on it
+XMz1P2  z1_n     df_g     z1_p1    vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
 XMz1N1  z1_n     s_g      gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMz1N2  z1_n     df       gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMz1N2  z1_n     df_g     gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 XMz1bP  z1_b     z1_n     vdd_tx   vdd_tx  sg13_hv_pmos w=30u   l=0.4u  ng=2
 XMz1bN  z1_b     z1_n     gnd_tx   gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
 XMz1cP  z1       z1_b     vdd_tx   vdd_tx  sg13_hv_pmos w=150u  l=0.4u  ng=6  ; 1.1 pF of NOR3 inputs
 XMz1cN  z1       z1_b     gnd_tx   gnd_tx  sg13_hv_nmos w=60u   l=0.45u ng=3
-XMz2P1  z2_p1    ns_g     vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
-XMz2P2  z2_n     dr       z2_p1    vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XMz2P1  z2_p1    ns_g     vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
+XMz2P2  z2_n     dr_g     z2_p1    vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
 XMz2N1  z2_n     ns_g     gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMz2N2  z2_n     dr       gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMz2N2  z2_n     dr_g     gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 XMz2bP  z2_b     z2_n     vdd_tx   vdd_tx  sg13_hv_pmos w=30u   l=0.4u  ng=2
 XMz2bN  z2_b     z2_n     gnd_tx   gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
 XMz2cP  z2       z2_b     vdd_tx   vdd_tx  sg13_hv_pmos w=150u  l=0.4u  ng=6
@@ -159,17 +161,17 @@ XMp2Pa  gp2_p    df       vdd_tx   vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 XMp2Pb  gp2      wr       gp2_p    vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 
 * N1 on = not (dr + wf + z1), NOR3
-XMn1Pa  gn1_p1   z1       vdd_tx   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16 ; three in series, N1 on once P1 is off
-XMn1Pb  gn1_p2   wf       gn1_p1   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
-XMn1Pc  gn1      dr       gn1_p2   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
+XMn1Pa  gn1_p1   z1       vdd_tx   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24 ; three in series, N1 on as P1 lets go
+XMn1Pb  gn1_p2   wf       gn1_p1   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
+XMn1Pc  gn1      dr       gn1_p2   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
 XMn1Na  gn1      z1       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6  ; N1 off before P1 conducts
 XMn1Nb  gn1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12 ; N1 off before P1 on
 XMn1Nc  gn1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
 
 * N2 on = not (df + wr + z2), NOR3
-XMn2Pa  gn2_p1   z2       vdd_tx   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16 ; as the N1 driver
-XMn2Pb  gn2_p2   wr       gn2_p1   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
-XMn2Pc  gn2      df       gn2_p2   vdd_tx  sg13_hv_pmos w=400u  l=0.4u  ng=16
+XMn2Pa  gn2_p1   z2       vdd_tx   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24 ; as the N1 driver
+XMn2Pb  gn2_p2   wr       gn2_p1   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
+XMn2Pc  gn2      df       gn2_p2   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
 XMn2Na  gn2      z2       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
 XMn2Nb  gn2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12
 XMn2Nc  gn2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
