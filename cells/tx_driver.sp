@@ -16,10 +16,10 @@
 * ----------------------------------------------------------------------------
 
 * input inverters
-XMiDrP  dr_in    drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1  ; light load on tx_edge
-XMiDrN  dr_in    drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
-XMiDfP  df_in    drive_n  vdd_tx   vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1
-XMiDfN  df_in    drive_n  gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
+XMiDrP  dr_in    drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1  ; light load on tx_edge
+XMiDrN  dr_in    drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=3.2u  l=0.45u ng=1
+XMiDfP  df_in    drive_n  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XMiDfN  df_in    drive_n  gnd_tx   gnd_tx  sg13_hv_nmos w=3.2u  l=0.45u ng=1
 XMiVrP  vr_in    rev_p    vdd_tx   vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1
 XMiVrN  vr_in    rev_p    gnd_tx   gnd_tx  sg13_hv_nmos w=1.2u  l=0.45u ng=1
 XMiVfP  vf_in    rev_n    vdd_tx   vdd_tx  sg13_hv_pmos w=3u    l=0.4u  ng=1
@@ -150,13 +150,13 @@ XMbWf4N wf       wf_3     gnd_tx   gnd_tx  sg13_hv_nmos w=190u  l=0.45u ng=8
 
 * P1 on = dr + wf, NOR2
 XMp1Na  gp1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; 6 pF of P1 gate down in about 0.1 ns
-XMp1Nb  gp1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=200u  l=0.45u ng=8  ; slower, P1 waits for N1 to let go
+XMp1Nb  gp1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; P1 takes the current as N1 lets go
 XMp1Pa  gp1_p    dr       vdd_tx   vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30 ; series pair, P1 off in about 0.15 ns
 XMp1Pb  gp1      wf       gp1_p    vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 
 * P2 on = df + wr, NOR2
 XMp2Na  gp2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; as the P1 driver
-XMp2Nb  gp2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=200u  l=0.45u ng=8
+XMp2Nb  gp2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20
 XMp2Pa  gp2_p    df       vdd_tx   vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 XMp2Pb  gp2      wr       gp2_p    vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 
