@@ -73,13 +73,51 @@ with a semicolon.
 The first channel had 383 MOS devices, 311 of them in the transmitter, and
 PRBS7 at 500 Mb/s had not finished after 10 minutes. Device evaluation took
 86 % of the run. The transmitter was reduced to about 200 devices (a single
-transition delay in tx_edge serves both edges and refresh), and the runs
-use reltol = 2e-3 with trtol = 10, which took a one-edge run from 27.7 s
-to 9.3 s with the printed extremes within 0.05 V and the residual current
-within 4 points of the run at reltol = 1e-4.
+transition delay in tx_edge serves both edges and refresh). Looser
+tolerances shorten the runs, but they brought the failures of 1.9 and
+1.10, so the benches settled on reltol = 5e-4 with the default trtol.
 
 1.8 Measures that read other measures
 -------------------------------------
 
 Netlist .meas lines whose window or parameter named another measure failed
 in ngspice's parameter pass. These measures now run in the control section.
+
+1.9 Latch resolved in one long time step
+----------------------------------------
+
+With trtol = 10 ngspice crossed the release of the receiver's power-on reset
+at the fast corner in a single step of about 0.5 ns, and the output latch
+came out set with IN low. The first edge of every fast bench was then
+missed. With the default trtol the step is cut at the release and the latch
+stays reset, in a rerun of the same deck to 162 ns.
+
+1.10 Time step too small in quiet stretches
+-------------------------------------------
+
+At reltol = 2e-3, and in one typical run at reltol = 1e-3, ngspice stopped
+with a time step of 1.25e-21 s during the quiet wait after power-up, at a
+node of the transmitter's state logic. The same deck ran through at
+reltol = 5e-4, at abstol = 1e-11 and at reltol = 1e-4. The benches use
+reltol = 5e-4, with method = gear.
+
+1.11 Pulses 2 ns apart lost at the slow corners
+-----------------------------------------------
+
+In the delay and PRBS7 benches at the slow corner an isolated edge was
+received in 2.8 to 2.97 ns, but the second of two edges 2 ns apart was lost, so PRBS7
+and the delay bench fail there. The transmitter takes about 2.4 ns from IN
+to the bridge at the slow corner, and the blanking pulse of the receiver is
+1.6 ns long there against 1.2 ns at typical, with about 0.3 ns to re-arm.
+A timer resistor 15 % shorter was tried and made the slow corner worse
+(61 errors against 50), so it was put back. This failure is open.
+
+1.12 Bridge nodes beyond the rails
+----------------------------------
+
+The bridge nodes leave the rails by more than 0.5 V while a leg changes
+over, because the node capacitance of a 4000 um PMOS and a 1200 um NMOS is
+charged by the coil current before the next switch conducts. Releasing the
+low-side switch later brings the node below ground, and turning the high
+side on later takes it above VDD_TX. The counter bench prints the extremes
+at every corner, and the failing corners are listed. This failure is open.
