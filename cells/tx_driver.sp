@@ -150,28 +150,28 @@ XMbWf4N wf       wf_3     gnd_tx   gnd_tx  sg13_hv_nmos w=190u  l=0.45u ng=8
 
 * P1 on = dr + wf, NOR2
 XMp1Na  gp1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; 6 pF of P1 gate down in about 0.1 ns
-XMp1Nb  gp1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; P1 takes the current as N1 lets go
+XMp1Nb  gp1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12 ; P1 takes the current soon after N1 lets go
 XMp1Pa  gp1_p    dr       vdd_tx   vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30 ; series pair, P1 off in about 0.15 ns
 XMp1Pb  gp1      wf       gp1_p    vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 
 * P2 on = df + wr, NOR2
 XMp2Na  gp2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20 ; as the P1 driver
-XMp2Nb  gp2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=500u  l=0.45u ng=20
+XMp2Nb  gp2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12
 XMp2Pa  gp2_p    df       vdd_tx   vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 XMp2Pb  gp2      wr       gp2_p    vdd_tx  sg13_hv_pmos w=1200u l=0.4u  ng=30
 
 * N1 on = not (dr + wf + z1), NOR3
-XMn1Pa  gn1_p1   z1       vdd_tx   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24 ; three in series, N1 on as P1 lets go
-XMn1Pb  gn1_p2   wf       gn1_p1   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
-XMn1Pc  gn1      dr       gn1_p2   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
+XMn1Pa  gn1_p1   z1       vdd_tx   vdd_tx  sg13_hv_pmos w=450u  l=0.4u  ng=18 ; three in series, N1 on as P1 lets go
+XMn1Pb  gn1_p2   wf       gn1_p1   vdd_tx  sg13_hv_pmos w=450u  l=0.4u  ng=18
+XMn1Pc  gn1      dr       gn1_p2   vdd_tx  sg13_hv_pmos w=450u  l=0.4u  ng=18
 XMn1Na  gn1      z1       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6  ; N1 off before P1 conducts
 XMn1Nb  gn1      wf       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12 ; N1 off before P1 on
 XMn1Nc  gn1      dr       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
 
 * N2 on = not (df + wr + z2), NOR3
-XMn2Pa  gn2_p1   z2       vdd_tx   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24 ; as the N1 driver
-XMn2Pb  gn2_p2   wr       gn2_p1   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
-XMn2Pc  gn2      df       gn2_p2   vdd_tx  sg13_hv_pmos w=600u  l=0.4u  ng=24
+XMn2Pa  gn2_p1   z2       vdd_tx   vdd_tx  sg13_hv_pmos w=450u  l=0.4u  ng=18 ; as the N1 driver
+XMn2Pb  gn2_p2   wr       gn2_p1   vdd_tx  sg13_hv_pmos w=450u  l=0.4u  ng=18
+XMn2Pc  gn2      df       gn2_p2   vdd_tx  sg13_hv_pmos w=450u  l=0.4u  ng=18
 XMn2Na  gn2      z2       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
 XMn2Nb  gn2      wr       gnd_tx   gnd_tx  sg13_hv_nmos w=300u  l=0.45u ng=12
 XMn2Nc  gn2      df       gnd_tx   gnd_tx  sg13_hv_nmos w=150u  l=0.45u ng=6
