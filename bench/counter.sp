@@ -56,6 +56,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata channel.dat data_in data_out coil
+rusage time
 .endc
 
 .end

@@ -9,4 +9,5 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata channel.dat data_in data_out
+rusage time
 .endc

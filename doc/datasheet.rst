@@ -126,12 +126,16 @@ after the last.
 4 Characteristics
 =================
 
-The table below gives the figures of the last full run, on the schematic
-with estimated wire loads, at the corners of section 5. The README names the
-run. A dash marks a corner at which the row is not taken.
+The characteristics are those of the schematic with estimated wire loads,
+at the corners of section 5. The table of results, with the limit of each
+row, the worst figure and its corner, and the run that made it, stands in
+the README so that it is kept in one place. The rows that are not met are
+listed in ``signoff/pending`` with their figures.
 
-.. include:: results.rst
-
+The first cut meets the rows at the typical corner except the supply
+current, and it receives data at the fast corner. At the slow corners the
+second of two edges 2 ns apart is lost, and at slow_cold the Schmitt
+triggers do not fire. Section 1 of the design failures gives the causes.
 5 Verification
 ==============
 
