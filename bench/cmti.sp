@@ -27,7 +27,7 @@ Xchannel    in gnd_tx vdd_tx out vdd_tx gnd_tx vdd 0      channel
 
 .control
 save v(in) v(gnd_tx) v(out)
-tran 1n 566n 0 1n
+tran 1n 566n 0 0.5n
 .endc
 .include record.sp
 

@@ -23,7 +23,7 @@ Xchannel    in code1 code0 out vdd_tx gnd_tx vdd 0      channel
 
 .control
 save v(in) v(gnd_tx) v(vdd_tx) v(vdd) v(out) i(v.xchannel.vsense) v(xchannel.xtx.xdriver.gp2) v(xchannel.xrx.xcore.e) v(xchannel.t1) v(xchannel.t2)
-tran 1n 440n 0 1n
+tran 1n 440n 0 0.5n
 let data_in = v(in) - v(gnd_tx)
 let data_out = v(out)
 let coil = i(v.xchannel.vsense)

@@ -18,7 +18,7 @@ Xchannel    in gnd_tx vdd_tx out vdd_tx gnd_tx vdd 0      channel
 
 .control
 save v(in) v(gnd_tx) v(vdd_tx) v(vdd) v(out) i(vtx_supply) i(vrx_supply)
-tran 1n 1580n 0 1n
+tran 1n 1580n 0 0.5n
 
 * 127 bits from 300 ns, against the settled supplies
 meas tran q_tx integ i(vtx_supply) from=300n to=1570n

@@ -20,7 +20,7 @@ Xchannel    in gnd_tx vdd_tx out vdd_tx gnd_tx vdd 0      channel
 
 .control
 save v(in) v(gnd_tx) v(out)
-tran 1n 2480n 0 2n
+tran 1n 2480n 0 1n
 .endc
 .include record.sp
 

@@ -18,7 +18,7 @@ Xchannel    in gnd_tx vdd_tx out vdd_tx gnd_tx vdd 0      channel
 
 .control
 save v(in) v(gnd_tx) v(out) i(vtx_supply) i(vrx_supply)
-tran 1n 2300n 0 2n
+tran 1n 2300n 0 1n
 
 * average over one period, both edges inside
 meas tran i_tx avg i(vtx_supply) from=290n to=2290n

@@ -54,11 +54,10 @@ polarity.
 
 The low-side switch of the leg that leaves the drive turned on faster than
 the 4000 um PMOS of that leg turned off, and P2 turned on while N2 was still
-on. The transmitter drew 300 to 340 pC per edge at typical. The low-side
-turn-on and the reverse turn-on of the P gates were slowed, and the
-turn-off of N2 and of the freewheel switches was sped up, which gives 230 to
-270 pC per edge. Most of the rest is the charge of the 6 pF P gates and of
-their drivers.
+on. The supply bench at typical gave 0.44 mA, over the 0.4 mA limit. The
+low-side turn-on and the reverse turn-on of the P gates were slowed, and the
+turn-off of N2 and of the freewheel switches was sped up. The supply bench
+now gives 0.38 mA at typical, of which the receiver draws 0.12 mA.
 
 1.6 Comments read as netlist words
 ----------------------------------
@@ -95,11 +94,14 @@ stays reset, in a rerun of the same deck to 162 ns.
 1.10 Time step too small in quiet stretches
 -------------------------------------------
 
-At reltol = 2e-3, and in one typical run at reltol = 1e-3, ngspice stopped
-with a time step of 1.25e-21 s during the quiet wait after power-up, at a
-node of the transmitter's state logic. The same deck ran through at
-reltol = 5e-4, at abstol = 1e-11 and at reltol = 1e-4. The benches use
-reltol = 5e-4, with method = gear.
+At reltol = 2e-3, in one typical run at reltol = 1e-3, and in two of the
+twenty mismatch samples of the delay bench at reltol = 5e-4, ngspice stopped
+with a time step of 1.25e-21 s as the receiver's power-on reset released,
+reporting a node of the transmitter's logic. The step before the release
+was about 1 ns long. The failing sample ran through with abstol = 1e-11,
+with a largest step of 0.5 ns or 0.25 ns, and at reltol = 2e-4. The
+benches now use reltol = 5e-4 with abstol = 1e-11 and method = gear, and a
+largest step of 0.5 ns (1 ns in the long supply and start-up benches).
 
 1.11 Pulses 2 ns apart lost at the slow corners
 -----------------------------------------------
