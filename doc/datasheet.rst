@@ -132,10 +132,11 @@ row, the worst figure and its corner, and the run that made it, stands in
 the README so that it is kept in one place. The rows that are not met are
 listed in ``signoff/pending`` with their figures.
 
-The first cut meets the rows at the typical corner except the supply
-current, and it receives data at the fast corner. At the slow corners the
-second of two edges 2 ns apart is lost, and at slow_cold the Schmitt
-triggers do not fire. Section 1 of the design failures gives the causes.
+The first cut meets every row of the specification that is built at the
+typical corner, and it receives data at the fast corner. At the slow corner
+the second of two edges 2 ns apart is lost, and at slow_cold no edge is
+received. The design failures, sections 1.11 to 1.13, give what is known of
+the causes.
 5 Verification
 ==============
 
@@ -184,3 +185,64 @@ same sense within 3 ns, an OUT edge that no IN edge explains, or OUT at
 another level than IN when the pattern starts. The error count, the delay
 and the coil-current slopes are measured by ``measure/channel.py`` from the
 waveforms that each bench writes.
+
+6 Runs Outside CI
+=================
+
+The counter bench was run at delay codes 00 and 11 at the slow and fast
+corners by ``make counter-codes`` at commit b36ea01, on the schematic. The
+table below also gives code 01 from the CI run of the same commit. The
+current left is taken as P2's gate passes mid-supply after the first rising
+edge, as a share of the peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Corner
+     - Current left
+     - Slope ratio
+     - False edges
+     - Lowest, highest bridge node
+   * - 00
+     - slow
+     - 65 %
+     - 1.31
+     - 0
+     - -0.64 V, VDD_TX + 0.75 V
+   * - 00
+     - fast
+     - 100 %
+     - 0.92 (fails)
+     - 0
+     - -0.29 V, VDD_TX + 0.21 V
+   * - 01
+     - slow
+     - 36 %
+     - 1.26
+     - 0
+     - -0.83 V, VDD_TX + 0.75 V
+   * - 01
+     - fast
+     - 85 %
+     - 1.26
+     - 0
+     - -0.29 V, VDD_TX + 0.26 V
+   * - 11
+     - slow
+     - 2 %
+     - 0.47 (fails)
+     - 0
+     - -0.99 V, VDD_TX + 0.75 V
+   * - 11
+     - fast
+     - 62 %
+     - 1.32
+     - 0
+     - -0.55 V, VDD_TX + 0.17 V
+
+At code 00 the reverse phase at the fast corner ends before P2 conducts, and
+the slope ratio falls below 1. At code 11 the reverse phase at the slow
+corner ends at the zero crossing (2 % left) and the slope ratio falls to
+0.47, so a residual that is only just positive does not make a code safe.
+No code gives a false edge.

@@ -32,7 +32,7 @@ covers it.
        non-retriggerable.
      - counter bench at every corner (slope ratio, false edges, current left
        after the reverse phase); prbs7 at every corner; ``make counter-codes``
-       (codes 00 and 11 at slow and fast, section 3 of the datasheet).
+       (codes 00 and 11 at slow and fast, recorded in the datasheet, section 6).
    * - 2
      - Schmitts bistable at power-up. ST_H comes up fired, the latch is set
        with IN low, and OUT is the inverse of IN from then on.

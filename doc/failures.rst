@@ -123,3 +123,14 @@ charged by the coil current before the next switch conducts. Releasing the
 low-side switch later brings the node below ground, and turning the high
 side on later takes it above VDD_TX. The counter bench prints the extremes
 at every corner, and the failing corners are listed. This failure is open.
+
+1.13 No edge received at slow_cold
+----------------------------------
+
+At slow_cold no edge reaches OUT in any channel bench. V_mid is 0.54 V
+there, about the threshold voltage of both device types, so the Schmitt
+input inverters work in weak inversion. Block runs of the Schmitt pair with
+an ideal stand-in for the transmitter showed fire pulses that stop at 0.55
+to 0.63 V, short of the stretcher's trip point, so the other Schmitt is not
+held. The cause has not yet been isolated in the channel benches. This
+failure is open.
