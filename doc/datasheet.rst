@@ -132,11 +132,17 @@ row, the worst figure and its corner, and the run that made it, stands in
 the README so that it is kept in one place. The rows that are not met are
 listed in ``signoff/pending`` with their figures.
 
+The figure below shows the coil current and the data edges of the counter
+bench at the typical corner, from the CI run of commit b36ea01. It is drawn
+by ``doc/plots/counter_edges.py`` from the bench's waveform file.
+
+.. image:: plots/counter_tt.png
+
 The first cut meets every row of the specification that is built at the
 typical corner, and it receives data at the fast corner. At the slow corner
 the second of two edges 2 ns apart is lost, and at slow_cold no edge is
-received. The design failures, sections 1.11 to 1.13, give what is known of
-the causes.
+received. The coil current also crosses zero after the reverse phase. The
+design failures, sections 1.11 to 1.14, give what is known of the causes.
 5 Verification
 ==============
 

@@ -134,3 +134,15 @@ an ideal stand-in for the transmitter showed fire pulses that stop at 0.55
 to 0.63 V, short of the stretcher's trip point, so the other Schmitt is not
 held. The cause has not yet been isolated in the channel benches. This
 failure is open.
+
+1.14 Coil current past zero after the reverse phase
+---------------------------------------------------
+
+The counter bench of the CI run at commit b36ea01 shows the coil current
+overshooting zero at the typical corner, to about -50 mA after a 195 mA
+pulse and +40 mA after a -235 mA one, although the current left as P2's
+gate passes mid-supply is 70 %. P2 keeps conducting while its 6 pF gate
+rises the rest of the way, and the current falls fastest then. No false
+edge follows at any corner, but the plan's rule that the current never
+changes sign is not yet kept, and the printed current left is taken too
+early to show it. This failure is open.

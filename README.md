@@ -112,4 +112,4 @@ longest single run and the sum over the bench's runs.
 | measure | error count, edge timing and coil-current slopes from a bench's waveforms |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, their cases, and the planted faults |
-| doc | datasheet, design review and design failures |
+| doc | datasheet, design review, design failures, and the datasheet plot with its generator |
