@@ -115,8 +115,9 @@ latch reset until V_mid has settled.
 3.3 Calibration and refresh
 ---------------------------
 
-The start-up calibration of the delay code is not built yet. When it is, it
-fires refresh pulses, which carry IN's present polarity, so OUT does not
+The start-up calibration of the delay code is not built yet, and the
+refresh path of tx_edge has not been simulated. When the calibration is
+built, it fires refresh pulses, which carry IN's present polarity, so OUT does not
 change. A refresh lobe close to an IN edge can still land inside the other
 lobe's blanking, or place its counter lobe just after it, and leave OUT wrong
 until a later edge. The calibration therefore gets a busy output, and the
