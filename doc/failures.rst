@@ -8,6 +8,15 @@
 Each failure below was met in simulation while the first cut was built. The
 cause and the fix are given, and an open failure says so.
 
+Every figure here comes from ngspice runs of the schematic. Those of 1.1 to
+1.4, 1.13 and the transmitter delay and blanking width of 1.11 come from
+block decks of the transmitter or receiver cells that are not kept in the
+repository. The supply currents of 1.5 come from the supply bench at
+commits 35d62ba and b36ea01, the edge times and error counts of 1.11 from
+the delay and prbs7 benches at commit 68ea414, and the figures of 1.7, 1.9,
+1.10 and 1.14 from the channel benches at the commit that each note names
+or, where none is named, at the commit that made the fix.
+
 1.1 Reverse phase late and too long
 -----------------------------------
 
