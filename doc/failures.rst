@@ -13,7 +13,8 @@ Every figure here comes from ngspice runs of the schematic. Those of 1.1 to
 block decks of the transmitter or receiver cells that are not kept in the
 repository. The supply currents of 1.5 come from the supply bench at
 commits 35d62ba and b36ea01, the edge times and error counts of 1.11 from
-the delay and prbs7 benches at commit 68ea414, and the figures of 1.7, 1.9,
+the delay and prbs7 benches on the working tree between commits 3d3f6df
+and 68ea414, and the figures of 1.7, 1.9,
 1.10 and 1.14 from the channel benches at the commit that each note names
 or, where none is named, at the commit that made the fix.
 
