@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/altispan.toml
 STIMULI := build/stim/.done
 
-.PHONY: all stimuli test prbs7 signoff counter-codes clean
+.PHONY: all stimuli test prbs7 signoff counter-codes crossed clean
 
 all: stimuli
 
@@ -19,6 +19,7 @@ $(STIMULI): stimulus/patterns.py
 
 # unit tests of the measurement and pattern code
 test: stimuli
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 # main job: PRBS7 at 500 Mb/s, typical corner
@@ -36,6 +37,18 @@ counter-codes: stimuli
 		| tee build/records/counter_code00.txt
 	signoff sim $(CONFIG) counter --corner slow,fast --at code1=1 --at code0=1 \
 		| tee build/records/counter_code11.txt
+
+# each block's shortest bench at the crossed corners (outside CI)
+CROSSED         := signoff/crossed/altispan_crossed.toml
+CROSSED_CORNERS := fast_hot_low,fast_wcs,slow_bcs,slow_cold_bcs
+CROSSED_BENCHES := counter delay por
+
+crossed: stimuli
+	mkdir -p build/records
+	for bench in $(CROSSED_BENCHES); do \
+		signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) --samples 0 \
+			| tee build/records/crossed_$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

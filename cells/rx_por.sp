@@ -4,8 +4,20 @@
 
 .subckt rx_por por_n vdd gnd
 
+* supply level
+* ok rises once VDD exceeds the PMOS diode drop plus the NMOS threshold,
+* 0.8 to 1.0 V over the corners. Below that the receiver can come up fired,
+* so the timer only starts from there.
+XMlev_p    sense   sense   vdd    vdd  sg13_lv_pmos w=0.5u  l=4u    ng=1  ; long diode, strong inversion at 1 uA
+XRlev      sense   gnd     gnd    rhigh w=0.5u l=300u                      ; 0.8 MOhm, about 1 uA
+XMlev_n    low     sense   gnd    gnd  sg13_lv_nmos w=1u    l=1u    ng=1  ; detector
+XMlev_ld   low     gnd     vdd    vdd  sg13_lv_pmos w=0.5u  l=10u   ng=1  ; weak load, about 1 uA
+XClow      vdd     low     cap_cmim w=4u   l=4u                           ; low follows VDD before the load conducts
+XMok_p     ok      low     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMok_n     ok      low     gnd    gnd  sg13_lv_nmos w=1u    l=0.13u ng=1
+
 * RC timer
-XRdelay    vdd     timer   gnd    rppd w=0.5u  l=320u  ; 170 kOhm, tau 200 ns with Cdelay
+XRdelay    ok      timer   gnd    rppd w=0.5u  l=220u  ; 120 kOhm, release 120 to 220 ns after a fast ramp
 XCdelay    timer   gnd     cap_cmim w=28u  l=28u  ; 1.2 pF
 XMdump     timer   vdd     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; empties the timer when vdd falls
 

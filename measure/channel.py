@@ -131,15 +131,15 @@ def main(argv=None):
     try:
         time, table, result = _compare(arguments)
         print(f"edges = {len(result.pairs) + len(result.missed)}")
-        if arguments.figures == "errors":
+        if arguments.figures in ("errors", "delay"):
             print(f"errors = {errors(result)}")
-        elif arguments.figures == "delay":
+        if arguments.figures == "delay":
             if errors(result):
                 raise MeasureError(f"{errors(result)} errors, so the delay is not defined")
             worst_delay, worst_distortion = delays(result)
             print(f"tpd_ns = {worst_delay * 1e9:.4f}")
             print(f"pwd_ps = {worst_distortion * 1e12:.2f}")
-        else:
+        elif arguments.figures == "counter":
             print(f"false_edges = {len(result.extra) + int(result.wrong_start)}")
             print(f"missed_edges = {len(result.missed)}")
             print(f"slope_ratio = {slope_ratio(time, table[arguments.current]):.4f}")

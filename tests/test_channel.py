@@ -206,8 +206,20 @@ def test_command_prints_figures(capsys):
     code, out = command(capsys, "delay", str(CASES / "channel_ok.dat"))
     assert code == 0
     assert "edges = 2" in out
+    assert "errors = 0" in out
     assert "tpd_ns = 1.2000" in out
     assert "pwd_ps = 200.00" in out
+
+
+def test_command_delay_with_a_missed_edge_prints_errors_and_fails(capsys, tmp_path):
+    path = tmp_path / "missed.dat"
+    rows = [(0, 0, 0), (1e-9, 0, 0), (1.1e-9, 3.3, 0), (2.3e-9, 3.3, 1.2), (4e-9, 3.3, 1.2),
+            (4.1e-9, 0, 1.2), (9e-9, 0, 1.2)]
+    path.write_text(" time data_in data_out\n" + "".join(f" {t} {a} {b}\n" for t, a, b in rows))
+    code, out = command(capsys, "delay", str(path))
+    assert code == 1
+    assert "errors = 1" in out
+    assert "tpd_ns" not in out
 
 
 def test_command_counter_figures(capsys):
