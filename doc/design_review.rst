@@ -6,7 +6,9 @@
 ===============
 
 The plan was reviewed twice by reviewers who had no part in it and were given
-only the requirement and the plan. They worked cases through by hand, and each
+only the requirement and the plan. Its budgets were reviewed once more after
+the first cut, by a reviewer given the requirement, the plan and the figures
+of that cut (findings 10 to 14). They worked cases through by hand, and each
 finding below held for the plan as it then stood. The table gives the failing
 case, its severity, the fix taken into the design, and the bench or run that
 covers it.
@@ -106,3 +108,51 @@ covers it.
        puts its resistance between the other end and ground.
      - the project rows on the lowest and highest t1 and t2 of the counter
        bench at every corner.
+   * - 10
+     - The slow-corner signal lobe of 0.22 V decays with a time constant of
+       0.63 ns and stays above V_t plus common mode plus 50 mV for only 0.08
+       and 0.01 ns at slow and slow_cold, against a t_d of 0.2 ns.
+     - serious
+     - The lobe at E is at least 0.30 V at slow and slow_cold, and V_t is
+       held between 80 and 110 mV at every corner.
+     - the Schmitt bench (thresholds and firing delay on a lobe of the
+       slow_cold size); prbs7 and cmti at slow and slow_cold.
+   * - 11
+     - With three times the drive loop resistance in the freewheel loop and
+       70 % of the peak left after the reverse phase, the 80-20 % fall takes
+       longer than the rise (slope ratio 0.83 at tt, 0.60 at fast). A
+       freewheel resistance large enough for a ratio of 1 lifts the
+       positive coil end to 4.2 V.
+     - serious
+     - The reverse phase leaves 0 to 30 % of the peak at every corner, so
+       the fall is mostly reverse drive, and the freewheel is about 25 to
+       30 Ohm of rppd in series with a switch.
+     - counter_slope and the bridge rows of the counter bench at every
+       corner, with the current left and the opposite current printed.
+   * - 12
+     - The freewheel tail reaches V_t/2 only about 1.05 ns after the lobe
+       starts, so a fast receiver needs W_b of at least 1.05 ns and a slow
+       one at most 1.5 ns, a spread of 1.43 against 1.54 for an RC timer
+       alone.
+     - serious
+     - W_b is 1.07, 1.25 and 1.45 ns at fast, tt and slow, and the timer with
+       its detector spreads no more than 1.35.
+     - W_b printed by the delay bench at every corner; the crossing bench
+       (transmitter die at the opposite process) at every corner.
+   * - 13
+     - Two 4000 um bridge PMOS at the size that the bridge-node rule needs
+       hold 16 pF of channel, so the bridge gates alone take 73 pC per edge
+       and the transmitter at least 410 pJ per edge, not 250.
+     - serious
+     - The budget is about 400 pJ per edge at tt. The energy stretch row is
+       printed as unmet with this driver.
+     - the supply and energy benches at tt.
+   * - 14
+     - A reverse window of 80 ps is 0.73 FO4 of the HV devices, so a taper
+       stage passes only 39 % of the swing and the reverse that reaches the
+       bridge is set by the taper and not by the code.
+     - serious
+     - The reverse phase at code 01 is at least 1.2 FO4 wide at the bridge
+       gates, timed by rppd and cap_cmim, with a code step near 30 ps.
+     - the counter bench's current left at codes 00, 01 and 11
+       (``make counter-codes``).

@@ -156,3 +156,19 @@ rises the rest of the way, and the current falls fastest then. No false
 edge follows at any corner, but the plan's rule that the current never
 changes sign is not yet kept, and the printed current left is taken too
 early to show it. This failure is open.
+
+1.15 Receiver released at half supply on a slow ramp
+----------------------------------------------------
+
+On the 1 us supply ramp of the start-up bench at the fast corner, the RC
+timer of rx_por ran out while VDD_RX was still near 0.55 V. At that supply
+the Schmitt pair fired by itself over and over as its stretchers cleared it,
+and the first firing set the output latch with IN low (2 errors at fast in
+the CI run at commit b36ea01). rx_por now holds its timer empty until VDD_RX
+exceeds a PMOS diode drop plus an NMOS threshold (0.8 to 1.0 V over the
+corners), so the release waits for the supply level as well as for the
+time. The start-up bench at fast gives 0 errors with the receiver of that
+commit, and the reset bench (``bench/por.sp``, run by ``signoff sim`` at
+commit 8e9d9e7) releases at 1.07, 1.07, 1.08 and 1.01 V on the 1 us ramp
+and 151, 191, 216 and 117 ns after the 10 ns ramp, at tt, slow, slow_cold
+and fast.
