@@ -22,7 +22,7 @@ Vcode0      code0 gnd_tx   PWL(0 0 10n {code0 * vdd_tx})
 Xchannel    in code1 code0 out vdd_tx gnd_tx vdd 0      channel
 
 .control
-save v(in) v(gnd_tx) v(vdd_tx) v(vdd) v(out) i(v.xchannel.vsense) v(xchannel.xtx.xdriver.gp2) v(xchannel.xrx.xcore.e) v(xchannel.t1) v(xchannel.t2)
+save v(in) v(gnd_tx) v(vdd_tx) v(vdd) v(out) i(v.xchannel.vsense) i(vtx_supply) v(xchannel.xtx.xdriver.gp1) v(xchannel.xtx.xdriver.gp2) v(xchannel.xrx.xcore.e) v(xchannel.t1) v(xchannel.t2)
 tran 1n 440n 0 0.5n
 let data_in = v(in) - v(gnd_tx)
 let data_out = v(out)
@@ -44,13 +44,62 @@ print e_above
 print bridge_low
 print bridge_above
 
-* current left when the first reverse phase ends, as P2's gate passes mid-supply
-let gate_p2 = v(xchannel.xtx.xdriver.gp2) / (v(vdd_tx) - v(gnd_tx) + 1e-3)
-meas tran t_reverse_end when gate_p2=0.5 rise=1 from=300n
-meas tran i_peak max coil from=300n to=305n
-meas tran i_left find coil at=t_reverse_end
-let residual_pct = 100 * i_left / i_peak
+* per pulse: peak, current left once the reverse PMOS is off (its gate
+* back at 90 % of VDD_TX), largest current of the opposite sign before the
+* next edge, and the delay from IN at mid-swing to 20 mA of coil current
+let supply_tx = v(vdd_tx) - v(gnd_tx) + 1e-3
+let gate_p1 = v(xchannel.xtx.xdriver.gp1) / supply_tx
+let gate_p2 = v(xchannel.xtx.xdriver.gp2) / supply_tx
+let level_in = data_in / supply_tx
+let falling = -coil
+
+meas tran t_in1    when level_in=0.5 rise=1 from=299n
+meas tran t_coil1  when coil=0.02 rise=1 from=299n
+meas tran i_peak1  max coil from=300n to=305n
+meas tran t_off1   when gate_p2=0.9 rise=1 from=300n
+meas tran i_left1  find coil at=t_off1
+meas tran i_back1  max falling from=300n to=339n
+
+meas tran t_in2    when level_in=0.5 fall=1 from=339n
+meas tran t_coil2  when falling=0.02 rise=1 from=339n
+meas tran i_peak2  max falling from=340n to=345n
+meas tran t_off2   when gate_p1=0.9 rise=1 from=340n
+meas tran i_left2  find falling at=t_off2
+meas tran i_back2  max coil from=340n to=379n
+
+meas tran t_in3    when level_in=0.5 rise=1 from=379n
+meas tran t_coil3  when coil=0.02 rise=1 from=379n
+meas tran i_peak3  max coil from=380n to=385n
+meas tran t_off3   when gate_p2=0.9 rise=1 from=380n
+meas tran i_left3  find coil at=t_off3
+meas tran i_back3  max falling from=380n to=419n
+
+meas tran t_in4    when level_in=0.5 fall=1 from=419n
+meas tran t_coil4  when falling=0.02 rise=1 from=419n
+meas tran i_peak4  max falling from=420n to=425n
+meas tran t_off4   when gate_p1=0.9 rise=1 from=420n
+meas tran i_left4  find falling at=t_off4
+meas tran i_back4  max coil from=420n to=435n
+
+* worst pulse of each figure
+let left_a = max(i_left1 / i_peak1, i_left2 / i_peak2)
+let left_b = max(i_left3 / i_peak3, i_left4 / i_peak4)
+let back_a = max(i_back1 / i_peak1, i_back2 / i_peak2)
+let back_b = max(i_back3 / i_peak3, i_back4 / i_peak4)
+let delay_a = max(t_coil1 - t_in1, t_coil2 - t_in2)
+let delay_b = max(t_coil3 - t_in3, t_coil4 - t_in4)
+let residual_pct = 100 * max(left_a, left_b)
+let opposite_pct = 100 * max(back_a, back_b)
+let tx_latency_ns = 1e9 * max(delay_a, delay_b)
 print residual_pct
+print opposite_pct
+print tx_latency_ns
+
+* transmitter energy from VDD_TX over the four edges
+let power_tx = -i(vtx_supply) * (v(vdd_tx) - v(gnd_tx))
+meas tran energy_tx integ power_tx from=295n to=435n
+let tx_pj_per_edge = 1e12 * energy_tx / 4
+print tx_pj_per_edge
 
 set wr_singlescale
 set wr_vecnames

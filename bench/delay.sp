@@ -17,8 +17,23 @@ Rsource     pattern in      200
 Xchannel    in gnd_tx vdd_tx out vdd_tx gnd_tx vdd 0      channel
 
 .control
-save v(in) v(gnd_tx) v(out)
+save v(in) v(gnd_tx) v(vdd_tx) v(out) i(v.xchannel.vsense)
 tran 1n 342n 0 0.5n
+
+* transmitter latency, IN at mid-swing to 20 mA of coil current, worst of
+* the pattern's ten edges
+let level_in = (v(in) - v(gnd_tx)) / (v(vdd_tx) - v(gnd_tx) + 1e-3)
+let coil_size = abs(i(v.xchannel.vsense))
+let edge = 1
+let tx_latency = 0
+while edge <= 10
+  meas tran t_in when level_in=0.5 cross=$&edge from=295n
+  meas tran t_coil when coil_size=0.02 rise=1 from=t_in
+  let tx_latency = max(tx_latency, t_coil - t_in)
+  let edge = edge + 1
+end
+let tx_latency_ns = 1e9 * tx_latency
+print tx_latency_ns
 .endc
 .include record.sp
 

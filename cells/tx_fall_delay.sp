@@ -1,46 +1,80 @@
 * ----------------------------------------------------------------------------
-* tx_fall_delay.sp    Reverse-phase timing, drive pulses delayed by code
+* tx_fall_delay.sp    Reverse windows of width T_B(code)
 * ----------------------------------------------------------------------------
-* rev_p is drive_p delayed by T_B(code), and rev_n the same for drive_n. The
-* driver opens the reverse window where rev is high and drive is already
-* low, so the window starts as the drive pulse ends and lasts T_B(code).
-* The code switches load capacitors onto the second stage of each path.
-* Every stage swings fully within the shortest drive pulse, so the delay
-* does not depend on the pulse width.
 
 .subckt tx_fall_delay drive_p drive_n code1 code0 rev_p rev_n vdd_tx gnd_tx
 
-* rising-edge path
-XMp1P   p_a      drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1  ; light load on tx_edge
-XMp1N   p_a      drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=2.4u  l=0.45u ng=1  ; rise and fall matched with XMp1P
-XMp2P   p_b      p_a      vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1  ; drives the code loads
-XMp2N   p_b      p_a      gnd_tx   gnd_tx  sg13_hv_nmos w=2.4u  l=0.45u ng=1
-XMp3P   p_c      p_b      vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMp3N   p_c      p_b      gnd_tx   gnd_tx  sg13_hv_nmos w=2.4u  l=0.45u ng=1
-XMp4P   rev_p    p_c      vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1  ; drives the driver's input gates
-XMp4N   rev_p    p_c      gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+* ----------------------------------------------------------------------------
+* Rising edge
+* ----------------------------------------------------------------------------
 
-* rising-edge code loads
-XMp0S   p_b      code0    p_c0     gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1  ; switch, small against the load
-XCp0    p_c0     gnd_tx   cap_cmim w=3.6u  l=3.6u                             ; 20 fF, one code step
-XMp1S   p_b      code1    p_c1     gnd_tx  sg13_hv_nmos w=8u    l=0.45u ng=1  ; switch, twice XMp0S
-XCp1    p_c1     gnd_tx   cap_cmim w=5.1u  l=5.1u                             ; 40 fF, two code steps
+* timer
+XMptP   pt       drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XRp     pt       pb       gnd_tx   rppd    w=0.5u  l=8u
+XMptN   pb       drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XCp     pb       gnd_tx   cap_cmim w=3.2u  l=3.2u
 
-* falling-edge path
-XMn1P   n_a      drive_n  vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1  ; as the rising-edge path
-XMn1N   n_a      drive_n  gnd_tx   gnd_tx  sg13_hv_nmos w=2.4u  l=0.45u ng=1
-XMn2P   n_b      n_a      vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMn2N   n_b      n_a      gnd_tx   gnd_tx  sg13_hv_nmos w=2.4u  l=0.45u ng=1
-XMn3P   n_c      n_b      vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMn3N   n_c      n_b      gnd_tx   gnd_tx  sg13_hv_nmos w=2.4u  l=0.45u ng=1
-XMn4P   rev_n    n_c      vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
-XMn4N   rev_n    n_c      gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+* code loads
+XMp0S   pb       code0    pc0      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XCp0    pc0      gnd_tx   cap_cmim w=2.5u  l=2.5u
+XMp1S   pb       code1    pc1      gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XCp1    pc1      gnd_tx   cap_cmim w=3.6u  l=3.6u
 
-* falling-edge code loads
-XMn0S   n_b      code0    n_c0     gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
-XCn0    n_c0     gnd_tx   cap_cmim w=3.6u  l=3.6u
-XMn1S   n_b      code1    n_c1     gnd_tx  sg13_hv_nmos w=8u    l=0.45u ng=1
-XCn1    n_c1     gnd_tx   cap_cmim w=5.1u  l=5.1u
+* threshold
+XMpaP   pb_n     pb       vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMpaN   pb_n     pb       gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMpbP   pb_b     pb_n     vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
+XMpbN   pb_b     pb_n     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
+
+* window start
+* Two gates after the drive ends, as many as on the timer's threshold path,
+* so the window width is set mostly by the timer.
+XMpsP1  ps1      drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
+XMpsN1  ps1      drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMpsP2  pd       ps1      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
+XMpsN2  pd       ps1      gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
+
+* window
+XMpwP1  pw_p     pb_b     vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
+XMpwP2  rev_p    pd       pw_p     vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
+XMpwN1  rev_p    pd       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMpwN2  rev_p    pb_b     gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+
+* ----------------------------------------------------------------------------
+* Falling edge
+* ----------------------------------------------------------------------------
+
+* timer
+XMntP   nt       drive_n  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XRn     nt       nb       gnd_tx   rppd    w=0.5u  l=8u
+XMntN   nb       drive_n  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XCn     nb       gnd_tx   cap_cmim w=3.2u  l=3.2u
+
+* code loads
+XMn0S   nb       code0    nc0      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XCn0    nc0      gnd_tx   cap_cmim w=2.5u  l=2.5u
+XMn1S   nb       code1    nc1      gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XCn1    nc1      gnd_tx   cap_cmim w=3.6u  l=3.6u
+
+* threshold
+XMnaP   nb_n     nb       vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMnaN   nb_n     nb       gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMnbP   nb_b     nb_n     vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
+XMnbN   nb_b     nb_n     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
+
+* window start
+* Two gates after the drive ends, as many as on the timer's threshold path,
+* so the window width is set mostly by the timer.
+XMnsP1  ns1      drive_n  vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
+XMnsN1  ns1      drive_n  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMnsP2  nd       ns1      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
+XMnsN2  nd       ns1      gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
+
+* window
+XMnwP1  nw_p     nb_b     vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
+XMnwP2  rev_n    nd       nw_p     vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
+XMnwN1  rev_n    nd       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMnwN2  rev_n    nb_b     gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
 
 * wire
 Cw_p    rev_p    gnd_tx   5f
