@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * IN
-XMiaP   in_n     in       vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+XMiaP   in_n     in       vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1   ; 60 fF of the rising-edge gate
 XMiaN   in_n     in       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
 
 * refresh
@@ -34,7 +34,7 @@ XMcN2   c_n1     rf_n     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
 XMcN3   c_n      in_n     c_n2     gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
 XMcN4   c_n2     rf_b     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
 
-* drive delay T_A
+* delayed copy of c, with the two gates after it setting T_A
 XMdP    c_d      c_n      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
 XMdN    c_d      c_n      gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
 XMdiP   c_dn     c_d      vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1   ; used while refresh is high
@@ -49,7 +49,7 @@ XMqN1   q_n      c_d      q_n1     gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
 XMqN2   q_n1     rf_n     gnd_tx   gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
 XMqN3   q_n      c_dn     q_n2     gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
 XMqN4   q_n2     rf_b     gnd_tx   gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
-XMqbP   q        q_n      vdd_tx   vdd_tx  sg13_hv_pmos w=32u   l=0.4u  ng=1
+XMqbP   q        q_n      vdd_tx   vdd_tx  sg13_hv_pmos w=32u   l=0.4u  ng=1   ; ends drive_p
 XMqbN   q        q_n      gnd_tx   gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
@@ -61,16 +61,16 @@ XMqbN   q        q_n      gnd_tx   gnd_tx  sg13_hv_nmos w=12u   l=0.45u ng=1
 * is made weaker by about that inverter's delay.
 
 * drive_p = not (in_n + q)
-XMpP1   dp_p     q        vdd_tx   vdd_tx  sg13_hv_pmos w=40u   l=0.4u  ng=2
+XMpP1   dp_p     q        vdd_tx   vdd_tx  sg13_hv_pmos w=40u   l=0.4u  ng=2   ; series pair onto 0.12 pF of driver and timer
 XMpP2   drive_p  in_n     dp_p     vdd_tx  sg13_hv_pmos w=40u   l=0.4u  ng=2
 XMpN1   drive_p  in_n     gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
-XMpN2   drive_p  q        gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
+XMpN2   drive_p  q        gnd_tx   gnd_tx  sg13_hv_nmos w=14u   l=0.45u ng=1
 
 * drive_n = not (in + q_n)
-XMnP1   dn_p     q_n      vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=2
+XMnP1   dn_p     q_n      vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=2   ; weaker by about one inverter delay
 XMnP2   drive_n  in       dn_p     vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=2
 XMnN1   drive_n  in       gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
-XMnN2   drive_n  q_n      gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
+XMnN2   drive_n  q_n      gnd_tx   gnd_tx  sg13_hv_nmos w=14u   l=0.45u ng=1
 
 * wire
 Cw_dp   drive_p  gnd_tx   5f

@@ -7,18 +7,23 @@
 * ----------------------------------------------------------------------------
 * Rising edge
 * ----------------------------------------------------------------------------
+* rev_p opens two gates after drive_p falls and closes when the timer node
+* pb, held low while drive_p is high, has charged through Rp past the
+* threshold inverter, two gates later again. The two gate pairs cancel, so
+* the window is set by Rp and the capacitance at pb, which the code raises
+* by one or two steps.
 
 * timer
-XMptP   pt       drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
-XRp     pt       pb       gnd_tx   rppd    w=0.5u  l=8u
-XMptN   pb       drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XCp     pb       gnd_tx   cap_cmim w=3.2u  l=3.2u
+XMptP   pt       drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1   ; small against Rp
+XRp     pt       pb       gnd_tx   rppd    w=0.5u  l=7u                        ; 3.7 kOhm
+XMptN   pb       drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1   ; reset within T_A
+XCp     pb       gnd_tx   cap_cmim w=3.2u  l=3.2u                              ; 15 fF, code 00
 
 * code loads
 XMp0S   pb       code0    pc0      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XCp0    pc0      gnd_tx   cap_cmim w=2.5u  l=2.5u
+XCp0    pc0      gnd_tx   cap_cmim w=2.5u  l=2.5u                              ; one code step
 XMp1S   pb       code1    pc1      gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
-XCp1    pc1      gnd_tx   cap_cmim w=3.6u  l=3.6u
+XCp1    pc1      gnd_tx   cap_cmim w=3.6u  l=3.6u                              ; two code steps
 
 * threshold
 XMpaP   pb_n     pb       vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
@@ -27,11 +32,9 @@ XMpbP   pb_b     pb_n     vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
 XMpbN   pb_b     pb_n     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
 
 * window start
-* Two gates after the drive ends, as many as on the timer's threshold path,
-* so the window width is set mostly by the timer.
 XMpsP1  ps1      drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
 XMpsN1  ps1      drive_p  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMpsP2  pd       ps1      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
+XMpsP2  pd       ps1      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1   ; faster than the threshold pair
 XMpsN2  pd       ps1      gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
 
 * window
@@ -46,7 +49,7 @@ XMpwN2  rev_p    pb_b     gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
 
 * timer
 XMntP   nt       drive_n  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
-XRn     nt       nb       gnd_tx   rppd    w=0.5u  l=8u
+XRn     nt       nb       gnd_tx   rppd    w=0.5u  l=7u
 XMntN   nb       drive_n  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 XCn     nb       gnd_tx   cap_cmim w=3.2u  l=3.2u
 
@@ -63,8 +66,6 @@ XMnbP   nb_b     nb_n     vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
 XMnbN   nb_b     nb_n     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
 
 * window start
-* Two gates after the drive ends, as many as on the timer's threshold path,
-* so the window width is set mostly by the timer.
 XMnsP1  ns1      drive_n  vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
 XMnsN1  ns1      drive_n  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 XMnsP2  nd       ns1      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
