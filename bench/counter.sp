@@ -45,8 +45,9 @@ print bridge_low
 print bridge_above
 
 * per pulse: peak, current left once the reverse PMOS is off (its gate
-* back at 90 % of VDD_TX), largest current of the opposite sign before the
-* next edge, and the delay from IN at mid-swing to 20 mA of coil current
+* back at 90 % of VDD_TX, or the peak where its gate never got below that),
+* largest current of the opposite sign before the next edge, and the delay
+* from IN at mid-swing to 20 mA of coil current
 let supply_tx = v(vdd_tx) - v(gnd_tx) + 1e-3
 let gate_p1 = v(xchannel.xtx.xdriver.gp1) / supply_tx
 let gate_p2 = v(xchannel.xtx.xdriver.gp2) / supply_tx
@@ -56,29 +57,49 @@ let falling = -coil
 meas tran t_in1    when level_in=0.5 rise=1 from=299n
 meas tran t_coil1  when coil=0.02 rise=1 from=299n
 meas tran i_peak1  max coil from=300n to=305n
-meas tran t_off1   when gate_p2=0.9 rise=1 from=300n
-meas tran i_left1  find coil at=t_off1
+meas tran g_low1   min gate_p2 from=300n to=304n
+if g_low1 < 0.9
+  meas tran t_off1 when gate_p2=0.9 rise=1 from=300n
+  meas tran i_left1 find coil at=t_off1
+else
+  let i_left1 = i_peak1
+end
 meas tran i_back1  max falling from=300n to=339n
 
 meas tran t_in2    when level_in=0.5 fall=1 from=339n
 meas tran t_coil2  when falling=0.02 rise=1 from=339n
 meas tran i_peak2  max falling from=340n to=345n
-meas tran t_off2   when gate_p1=0.9 rise=1 from=340n
-meas tran i_left2  find falling at=t_off2
+meas tran g_low2   min gate_p1 from=340n to=344n
+if g_low2 < 0.9
+  meas tran t_off2 when gate_p1=0.9 rise=1 from=340n
+  meas tran i_left2 find falling at=t_off2
+else
+  let i_left2 = i_peak2
+end
 meas tran i_back2  max coil from=340n to=379n
 
 meas tran t_in3    when level_in=0.5 rise=1 from=379n
 meas tran t_coil3  when coil=0.02 rise=1 from=379n
 meas tran i_peak3  max coil from=380n to=385n
-meas tran t_off3   when gate_p2=0.9 rise=1 from=380n
-meas tran i_left3  find coil at=t_off3
+meas tran g_low3   min gate_p2 from=380n to=384n
+if g_low3 < 0.9
+  meas tran t_off3 when gate_p2=0.9 rise=1 from=380n
+  meas tran i_left3 find coil at=t_off3
+else
+  let i_left3 = i_peak3
+end
 meas tran i_back3  max falling from=380n to=419n
 
 meas tran t_in4    when level_in=0.5 fall=1 from=419n
 meas tran t_coil4  when falling=0.02 rise=1 from=419n
 meas tran i_peak4  max falling from=420n to=425n
-meas tran t_off4   when gate_p1=0.9 rise=1 from=420n
-meas tran i_left4  find falling at=t_off4
+meas tran g_low4   min gate_p1 from=420n to=424n
+if g_low4 < 0.9
+  meas tran t_off4 when gate_p1=0.9 rise=1 from=420n
+  meas tran i_left4 find falling at=t_off4
+else
+  let i_left4 = i_peak4
+end
 meas tran i_back4  max coil from=420n to=435n
 
 * worst pulse of each figure

@@ -168,6 +168,8 @@ Cw_gp1  gp1      gnd_tx   60f
 Cw_gp2  gp2      gnd_tx   60f
 Cw_gn1  gn1      gnd_tx   30f
 Cw_gn2  gn2      gnd_tx   30f
+Cw_s    s        gnd_tx   3f
+Cw_sn   s_n      gnd_tx   3f
 Cw_t1   t1       gnd_tx   100f
 Cw_t2   t2       gnd_tx   100f
 
