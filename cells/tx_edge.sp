@@ -13,16 +13,10 @@ XMiaP   in_n     in       vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1   ;
 XMiaN   in_n     in       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
 
 * refresh
-* The transition path takes refresh two gates later than the q gate does,
-* so a refresh pulse is about as wide as T_A.
-XMraP   rf_n     refresh  vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
-XMraN   rf_n     refresh  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMrbP   rf_b     rf_n     vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
-XMrbN   rf_b     rf_n     gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMrcP   rf_nd    rf_b     vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMrcN   rf_nd    rf_b     gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMrdP   rf_bd    rf_nd    vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
-XMrdN   rf_bd    rf_nd    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMraP   rf_n     refresh  vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
+XMraN   rf_n     refresh  gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
+XMrbP   rf_b     rf_n     vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
+XMrbN   rf_b     rf_n     gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Delayed level q
@@ -32,19 +26,19 @@ XMrdN   rf_bd    rf_nd    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 
 * c_n = not (in xor refresh)
 XMcP1   c_p      in       vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
-XMcP2   c_p      rf_nd    vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+XMcP2   c_p      rf_n     vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
 XMcP3   c_n      in_n     c_p      vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
-XMcP4   c_n      rf_bd    c_p      vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+XMcP4   c_n      rf_b     c_p      vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
 XMcN1   c_n      in       c_n1     gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
-XMcN2   c_n1     rf_nd    gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
+XMcN2   c_n1     rf_n     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
 XMcN3   c_n      in_n     c_n2     gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
-XMcN4   c_n2     rf_bd    gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
+XMcN4   c_n2     rf_b     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
 
 * delayed copy of c, with the two gates after it setting T_A
 XMdP    c_d      c_n      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
 XMdN    c_d      c_n      gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
-XMdiP   c_dn     c_d      vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1   ; used while refresh is high
-XMdiN   c_dn     c_d      gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMdiP   c_dn     c_d      vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1   ; used while refresh is high
+XMdiN   c_dn     c_d      gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
 
 * q_n = not (c_d xor refresh)
 XMqP1   q_p      c_d      vdd_tx   vdd_tx  sg13_hv_pmos w=24u   l=0.4u  ng=1

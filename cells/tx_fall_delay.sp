@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 * rev_p opens two gates after drive_p falls and closes when the timer node
 * pb, held low while drive_p is high, has charged through Rp past the
-* threshold inverter, two gates later again. The two gate pairs cancel, so
-* the window is set by Rp and the capacitance at pb, which the code raises
-* by one or two steps.
+* threshold inverter, two gates later again. The start pair is the faster
+* one, so the window is the timer's delay plus part of a gate delay, and
+* the code raises the capacitance at pb by one or two steps.
 
 * timer
 XMptP   pt       drive_p  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1   ; small against Rp
