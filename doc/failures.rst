@@ -172,3 +172,31 @@ commit, and the reset bench (``bench/por.sp``, run by ``signoff sim`` at
 commit 8e9d9e7) releases at 1.07, 1.07, 1.08 and 1.01 V on the 1 us ramp
 and 151, 191, 216 and 117 ns after the 10 ns ramp, at tt, slow, slow_cold
 and fast.
+
+1.16 Shoot-through and late freewheel in the tapered driver
+-----------------------------------------------------------
+
+The transmitter was rebuilt with one plain inverter taper for each bridge
+gate and the IN edge on a seven-stage path to the bridge. In its first
+runs P2 turned on before N2 and P1 were off, about 1 nJ per edge at tt, and
+the freewheel switch, driven by a three-input NOR, came on 150 to 200 ps
+after the PMOS turned off, so the node stayed at VDD_TX and the current
+reversed by 40 to 50 %. Each low side and freewheel switch is now driven by
+a two-stage branch tapped off its leg's P taper, sized to turn off faster
+than it turns on (P1 off, N1 on, N2 off, P2 on), and the freewheel switch
+is gated by the polarity state, so it no longer fights the drive PMOS at
+the end of the drive (about 100 pJ). The polarity latch missed a reset on
+a 0.35 ns drive pulse and let N1 come on 0.5 ns late at slow, where t1 fell
+to -1.2 V, and was resized. These are counter-bench runs at commit 460e85c
+of the transmitter's working branch.
+
+1.17 Current past zero from the reverse switch's turn-off charge
+----------------------------------------------------------------
+
+With a freewheel resistance of 26 Ohm the coil current went about 20 %
+past zero at tt even with current left when the reverse phase ended,
+because about 12 pC of the reverse PMOS's channel and gate charge returns
+into its drain as it turns off. The freewheel resistance was cut to 6.5 Ohm
+of rppd (12 Ohm with its switch), which brought the opposite current to
+14 % at tt (counter bench, commit 460e85c). This departs from the plan's 25
+to 30 Ohm and is still above the 10 % row.
