@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIG  := signoff/altispan.toml
 STIMULI := build/stim/.done
 
-.PHONY: all stimuli test prbs7 signoff counter-codes clean
+.PHONY: all stimuli test prbs7 signoff counter-codes layout clean
 
 all: stimuli
 
@@ -36,6 +37,10 @@ counter-codes: stimuli
 		| tee build/records/counter_code00.txt
 	signoff sim $(CONFIG) counter --corner slow,fast --at code1=1 --at code0=1 \
 		| tee build/records/counter_code11.txt
+
+# receiver core GDS, drawn from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/rx_core.py build/layout/rx_core.gds
 
 clean:
 	rm -rf build

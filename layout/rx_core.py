@@ -1,0 +1,368 @@
+# ----------------------------------------------------------------------------
+# rx_core.py    Receiver core cells drawn from the SG13G2 PCells
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import sys
+
+import pya
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "activ":     (1, 0),
+    "poly":      (5, 0),
+    "cont":      (6, 0),
+    "nwell":     (31, 0),
+    "metal1":    (8, 0),
+    "via1":      (19, 0),
+    "metal2":    (10, 0),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "topvia1":   (125, 0),
+    "topmetal1": (126, 0),
+}
+
+CUT        = 0.19   # via1 to via4
+PAD_SHORT  = 0.26   # via pads of metal2 to metal4 hold the 0.144 um2 area
+PAD_LONG   = 0.56
+TRACK      = 0.20   # metal3 channel tracks
+PITCH      = 0.50
+RAIL       = 0.78   # supply rails over the tap strips
+TAP_GAP    = 0.52   # active edge to the tap strip
+DEVICE_GAP = 1.10   # active to active along a row
+STUB       = 0.20   # metal2 and metal4 drops to the tracks
+
+layout = pya.Layout()
+layout.dbu = 0.001
+library = "SG13_dev"
+
+
+def layer(name, purpose=None):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype if purpose is None else purpose)
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+class Device:
+    def __init__(self, name, nodes, model, values):
+        self.name, self.nodes, self.model, self.values = name, nodes, model, values
+
+    def um(self, key):
+        return float(self.values[key].rstrip("u"))
+
+
+def read_devices(cell):
+    text = open(f"cells/{cell}.sp").read()
+    text = re.sub(r"\n\+", " ", text)
+    devices = {}
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        values = dict(word.split("=") for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        devices[words[0]] = Device(words[0], nodes, model, values)
+    return devices
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pad(cell, name, x, y, width, height):
+    box(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def wire(cell, name, x1, y1, x2, y2, width):
+    """A straight wire whose ends reach past both centre points by half its width."""
+    half = width / 2
+    box(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via(cell, x, y, bottom, top, flat=()):
+    """Via stack between metal levels; pads on the levels in flat run along x."""
+    for level in range(bottom, top + 1):
+        if level == 1:
+            pad(cell, "metal1", x, y, 0.30, 0.30)
+        else:
+            width, height = (PAD_LONG, PAD_SHORT) if level in flat else (PAD_SHORT, PAD_LONG)
+            pad(cell, f"metal{level}", x, y, width, height)
+        if level < top:
+            pad(cell, f"via{level}", x, y, CUT, CUT)
+
+
+def label(cell, level, x, y, text, size=0.3):
+    """Port label and pin shape on a metal level."""
+    number = LAYERS[f"metal{level}"][0]
+    pin = layout.layer(number, 2)
+    cell.shapes(pin).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    cell.shapes(pin).insert(pya.DText(text, x, y))
+
+
+def place(cell, name, params, x, y, mirror=False):
+    pcell = layout.create_cell(name, library, params)
+    trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+    return pcell
+
+
+# ----------------------------------------------------------------------------
+# Transistor rows and channel
+# ----------------------------------------------------------------------------
+
+class Row:
+    """One row of MOS devices with its supply rail and tap strip.
+
+    Local y grows from the rail side into the channel, so the PMOS row is the
+    NMOS row turned over. Source and drain columns go up to the channel tracks
+    on metal2 (NMOS) or metal4 (PMOS), and supply columns drop to the rail on
+    metal1.
+    """
+
+    def __init__(self, cell, kind, base, supply):
+        self.cell, self.kind, self.base, self.supply = cell, kind, base, supply
+        self.sign = 1 if kind == "nmos" else -1
+        self.level = 2 if kind == "nmos" else 4
+        self.left = self.right = None
+        self.terminals = []
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def box(self, name, x1, local1, x2, local2):
+        box(self.cell, name, x1, self.y(local1), x2, self.y(local2))
+
+    def add(self, device, x):
+        width, length, fingers = device.um("w"), device.um("l"), int(device.values.get("ng", 1))
+        finger = width / fingers
+        step = length + 0.38
+        right = x + fingers * step + 0.30
+        drain, gate, source, bulk = device.nodes
+        assert bulk == self.supply, device.name
+        place(self.cell, self.kind, {"w": device.values["w"], "l": device.values["l"], "ng": fingers},
+              x, self.base, mirror=self.sign < 0)
+
+        # gate strap and contact
+        self.box("poly", x + 0.34, finger + 0.18, right + 0.55, finger + 0.40)
+        self.box("poly", right + 0.25, finger + 0.10, right + 0.55, finger + 0.40)
+        self.box("cont", right + 0.32, finger + 0.17, right + 0.48, finger + 0.33)
+        self.terminal(gate, right + 0.40, finger + 0.25)
+
+        # source and drain columns
+        for column in range(fingers + 1):
+            net = source if column % 2 == 0 else drain
+            centre = x + 0.15 + column * step
+            if net == self.supply:
+                self.box("metal1", centre - 0.08, -TAP_GAP, centre + 0.08, 0.10)
+            else:
+                self.terminal(net, centre, finger - 0.20)
+
+        self.left = x if self.left is None else self.left
+        self.right = right + 0.55
+        return right + DEVICE_GAP
+
+    def terminal(self, net, x, local):
+        via(self.cell, x, self.y(local), 1, self.level)
+        self.terminals.append((net, x, self.y(local)))
+
+    def rail(self, left, right):
+        """Supply rail on its tap strip, with the tap PCell under it."""
+        tap = "ptap1" if self.kind == "nmos" else "ntap1"
+        outer = self.y(-TAP_GAP - RAIL) if self.sign > 0 else self.y(-TAP_GAP)
+        place(self.cell, tap, {"w": f"{right - left:.2f}u", "l": f"{RAIL:.2f}u"}, left, outer)
+        self.box("metal1", left, -TAP_GAP, right, -TAP_GAP - RAIL)
+        return self.y(-TAP_GAP - RAIL / 2)
+
+
+class Channel:
+    """Metal3 tracks, one per net, between the two rows."""
+
+    def __init__(self, cell, nets, bottom):
+        self.cell = cell
+        self.tracks = {net: bottom + PITCH * index for index, net in enumerate(nets)}
+        self.top = bottom + PITCH * (len(nets) - 1)
+        self.spans = {}
+
+    def drop(self, net, x, y, level):
+        """Vertical stub on metal2 or metal4 from a via pad to the net's track."""
+        track = self.tracks[net]
+        wire(self.cell, f"metal{level}", x, y, x, track, STUB)
+        bottom, top = sorted((level, 3))
+        via(self.cell, x, track, bottom, top, flat=(3,))
+        self.spans.setdefault(net, []).append(x)
+
+    def reach(self, net, x):
+        self.spans.setdefault(net, []).append(x)
+
+    def draw(self, rows):
+        for row in rows:
+            for net, x, y in row.terminals:
+                self.drop(net, x, y, row.level)
+        for net, xs in self.spans.items():
+            wire(self.cell, "metal3", min(xs), self.tracks[net], max(xs), self.tracks[net], TRACK)
+
+
+def logic_cell(name, nmos, pmos, tracks):
+    """Two facing rows of the cell's MOS devices and the channel between them."""
+    devices = read_devices(name)
+    cell = layout.create_cell(name)
+    nmos_finger = max(finger(devices[n]) for n in nmos)
+    pmos_finger = max(finger(devices[n]) for n in pmos)
+    channel = Channel(cell, tracks, nmos_finger + 1.10)
+    top = channel.top + 1.10 + pmos_finger
+
+    lower = Row(cell, "nmos", 0.0, "gnd")
+    upper = Row(cell, "pmos", top, "vdd")
+    x = 0.0
+    for n in nmos:
+        x = lower.add(devices[n], x)
+    x = 0.0
+    for n in pmos:
+        x = upper.add(devices[n], x)
+    upper.finger = pmos_finger
+    return cell, devices, lower, upper, channel
+
+
+def finger(device):
+    return device.um("w") / int(device.values.get("ng", 1))
+
+
+def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None):
+    """Tracks, rails, well and port labels."""
+    channel.draw([lower, upper])
+    left = -0.60
+    gnd_y = lower.rail(left, rail_right or right)
+    vdd_y = upper.rail(left, right)
+    box(cell, "nwell", left - 0.30, upper.base - upper.finger - 0.60, right + 0.30, upper.y(-TAP_GAP - RAIL - 0.30))
+    label(cell, 1, left + 0.4, gnd_y, "gnd")
+    label(cell, 1, left + 0.4, vdd_y, "vdd")
+    for port in ports:
+        label(cell, 3, min(channel.spans[port]), channel.tracks[port], port, size=0.2)
+
+
+# ----------------------------------------------------------------------------
+# rx_latch
+# ----------------------------------------------------------------------------
+
+def draw_latch():
+    nmos = ["XMpor_n", "XMq_np", "XMq_ns", "XMq_nq", "XMqb_nq", "XMqb_nr", "XMbuf_nq", "XMbuf_np", "XMdrv_n"]
+    pmos = ["XMpor_p", "XMq_ps", "XMq_pq", "XMqb_pq", "XMqb_pr", "XMbuf_pq", "XMbuf_pp", "XMdrv_p"]
+    tracks = ["por_n", "por", "set_n", "q_1", "q", "qb", "qb_1", "reset_n", "buf_1", "out_n", "out"]
+    ports = ["set_n", "reset_n", "por_n", "out"]
+    cell, devices, lower, upper, channel = logic_cell("rx_latch", nmos, pmos, tracks)
+    finish_logic(cell, lower, upper, channel, ports, max(lower.right, upper.right) + 0.6)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Passive helpers
+# ----------------------------------------------------------------------------
+
+def resistor(cell, device, x, y, segments=1, mirror=False):
+    """rppd in series segments of equal length; returns the x of its two end pads.
+
+    With an even count both ends sit at the bottom, at y - 0.28.
+    """
+    width, length = device.um("w"), device.um("l")
+    pitch = width + 1.0
+    params = {"w": device.values["w"], "l": f"{length / segments:.3f}u",
+              "NumberOfSegments": segments, "SegmentConnection": "Serial", "SegmentSpacing": f"{pitch:.2f}u"}
+    place(cell, "rppd", params, x, y)
+    return [x + width / 2, x + (segments - 1) * pitch + width / 2]
+
+
+def dummy_resistor(cell, width, length, x, y, tie_y):
+    """Unconnected rppd strip at an array end, both heads tied to the rail at tie_y."""
+    place(cell, "rppd", {"w": f"{width}u", "l": f"{length:.3f}u"}, x, y)
+    box(cell, "metal1", x + 0.02, tie_y, x + width - 0.02, y + length + 0.43)
+
+
+def capacitor(cell, device, x, y):
+    """cap_cmim with its bottom-left MIM corner at x, y."""
+    place(cell, "cmim", {"w": device.values["w"], "l": device.values["l"]}, x, y)
+    return device.um("w"), device.um("l")
+
+
+def top_plate(cell, x, y, reach_x):
+    """Metal3 to TopMetal1 at x, y, with a TopMetal1 bar over to reach_x."""
+    via(cell, x, y, 3, 5, flat=(3,))
+    pad(cell, "metal5", x, y, 1.00, 1.00)
+    pad(cell, "topvia1", x, y, 0.42, 0.42)
+    box(cell, "topmetal1", x - 0.82, y - 0.82, reach_x, y + 0.82)
+
+
+# ----------------------------------------------------------------------------
+# rx_stretch
+# ----------------------------------------------------------------------------
+
+def draw_stretch():
+    nmos = ["XMst_np", "XMst_nf", "XMst_nr", "XMrun_nd", "XMrun_ns", "XMout_np", "XMout_nf", "XMout_nd",
+            "XMout_nr", "XMinv_n", "XMdet_n", "XMdone_nn", "XMdone_n"]
+    pmos = ["XMst_pf", "XMst_pr", "XMst_pp", "XMrun_ps", "XMrun_pd", "XMout_pf", "XMout_pp", "XMout_pd",
+            "XMout_pr", "XMinv_p", "XMfill", "XMdet_p", "XMkick", "XMdone_np", "XMdone_p"]
+    tracks = ["fire_n", "por_n", "state", "st_1", "st_2", "run_n", "run_1", "out_2", "out_1", "out_p",
+              "done", "done_n", "ramp", "ramp_n", "blank", "blank_n"]
+    ports = ["fire_n", "por_n", "blank", "blank_n"]
+    cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks)
+    right = max(lower.right, upper.right) + 0.6
+
+    # timer capacitor, top plate to ramp
+    ramp = channel.tracks["ramp"]
+    landing = right + 1.2
+    cap_x, cap_y = landing + 1.8, 1.6
+    cap_w, cap_l = capacitor(cell, devices["XCtime"], cap_x, cap_y)
+    top_plate(cell, landing, ramp, cap_x + 1.0)
+    channel.reach("ramp", landing)
+
+    # bottom plate to gnd
+    gnd_y = -TAP_GAP - RAIL / 2
+    box(cell, "metal5", cap_x + cap_w / 2 - 1.0, gnd_y - 0.4, cap_x + cap_w / 2 + 1.0, cap_y - 0.5)
+    via(cell, cap_x + cap_w / 2, gnd_y, 1, 5)
+
+    # timer resistor between dummies, at the cell edge
+    timer = devices["XRtime"]
+    pitch = timer.um("w") + 1.0
+    res_x, res_y = cap_x + cap_w + 1.6 + pitch, 1.5
+    ends = resistor(cell, timer, res_x, res_y, segments=2)
+    for x in (res_x - pitch, res_x + 2 * pitch):
+        dummy_resistor(cell, timer.um("w"), timer.um("l") / 2, x, res_y, gnd_y)
+    for net, x in zip(("blank_n", "ramp"), ends):
+        via(cell, x, res_y - 0.28, 1, 2)
+        channel.drop(net, x, res_y - 0.28, 2)
+
+    edge = res_x + 3 * pitch + 0.4
+    finish_logic(cell, lower, upper, channel, ports, right, rail_right=edge)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rx_core.gds"
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    draw_latch()
+    draw_stretch()
+    layout.write(target)
