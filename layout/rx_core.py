@@ -198,10 +198,10 @@ class Row:
 class Channel:
     """Metal3 tracks, one per net, between the two rows."""
 
-    def __init__(self, cell, nets, bottom):
-        self.cell = cell
-        self.tracks = {net: bottom + PITCH * index for index, net in enumerate(nets)}
-        self.top = bottom + PITCH * (len(nets) - 1)
+    def __init__(self, cell, nets, bottom, pitch=PITCH, width=TRACK):
+        self.cell, self.width = cell, width
+        self.tracks = {net: bottom + pitch * index for index, net in enumerate(nets)}
+        self.top = bottom + pitch * (len(nets) - 1)
         self.spans = {}
 
     def drop(self, net, x, y, level):
@@ -215,12 +215,12 @@ class Channel:
     def reach(self, net, x):
         self.spans.setdefault(net, []).append(x)
 
-    def draw(self, rows):
+    def draw(self, rows=()):
         for row in rows:
             for net, x, y in row.terminals:
                 self.drop(net, x, y, row.level)
         for net, xs in self.spans.items():
-            wire(self.cell, "metal3", min(xs), self.tracks[net], max(xs), self.tracks[net], TRACK)
+            wire(self.cell, "metal3", min(xs), self.tracks[net], max(xs), self.tracks[net], self.width)
 
 
 def logic_cell(name, nmos, pmos, tracks):
@@ -292,10 +292,11 @@ def resistor(cell, device, x, y, segments=1, mirror=False):
     return [x + width / 2, x + (segments - 1) * pitch + width / 2]
 
 
-def dummy_resistor(cell, width, length, x, y, tie_y):
-    """Unconnected rppd strip at an array end, both heads tied to the rail at tie_y."""
+def dummy_resistor(cell, width, length, x, y, tie_y=None):
+    """rppd strip at an array end with both heads tied together, and to the rail at tie_y if given."""
     place(cell, "rppd", {"w": f"{width}u", "l": f"{length:.3f}u"}, x, y)
-    box(cell, "metal1", x + 0.02, tie_y, x + width - 0.02, y + length + 0.43)
+    box(cell, "metal1", x + 0.02, y - 0.43 if tie_y is None else tie_y, x + width - 0.02, y + length + 0.43)
+    return x + width / 2
 
 
 def capacitor(cell, device, x, y):
@@ -304,12 +305,101 @@ def capacitor(cell, device, x, y):
     return device.um("w"), device.um("l")
 
 
-def top_plate(cell, x, y, reach_x):
-    """Metal3 to TopMetal1 at x, y, with a TopMetal1 bar over to reach_x."""
+def top_plate(cell, x, y, reach_x=None, reach_y=None):
+    """Metal3 to TopMetal1 at x, y, with a TopMetal1 bar over to the plate at reach_x or reach_y."""
     via(cell, x, y, 3, 5, flat=(3,))
     pad(cell, "metal5", x, y, 1.00, 1.00)
     pad(cell, "topvia1", x, y, 0.42, 0.42)
-    box(cell, "topmetal1", x - 0.82, y - 0.82, reach_x, y + 0.82)
+    if reach_x is not None:
+        box(cell, "topmetal1", x - 0.82, y - 0.82, reach_x, y + 0.82)
+    else:
+        box(cell, "topmetal1", x - 0.82, y + 0.82, x + 0.82, reach_y)
+
+
+def bottom_plate(cell, x, plate_y, y, level=3):
+    """Metal5 tab from a bottom plate edge at plate_y to a via stack at x, y."""
+    box(cell, "metal5", x - 0.5, plate_y, x + 0.5, y + (0.4 if y > plate_y else -0.4))
+    via(cell, x, y, level, 5, flat=(3,))
+
+
+# ----------------------------------------------------------------------------
+# rx_frontend
+# ----------------------------------------------------------------------------
+
+def draw_frontend():
+    devices = read_devices("rx_frontend")
+    cell = layout.create_cell("rx_frontend")
+    channel = Channel(cell, ["vdd", "mid", "e", "coil_p", "coil_n", "gnd"], 27.5, pitch=2.0, width=1.0)
+    tracks = channel.tracks
+    gnd_y = -TAP_GAP - RAIL / 2
+    cap_y = 1.6
+
+    # capacitors, top plates up to their tracks
+    plates = {}
+    for name, x, landing in (("XCtop", 0.0, 4.0), ("XCbot", 26.5, 30.0), ("XCsh", 47.8, 51.0), ("XChp", 57.3, 60.0)):
+        device = devices[name]
+        width, length = capacitor(cell, device, x, cap_y)
+        plus = device.nodes[0]
+        top_plate(cell, landing, tracks[plus], reach_y=cap_y + length - 1.0)
+        channel.reach(plus, landing)
+        plates[name] = (x, width, length)
+
+    # bottom plates, to mid and e above or gnd below
+    for name, x in (("XCtop", 18.5), ("XCbot", 35.6), ("XCsh", 51.0), ("XChp", 68.0)):
+        minus = devices[name].nodes[1]
+        top = cap_y + plates[name][2] + 0.5
+        if minus == "gnd":
+            bottom_plate(cell, x, cap_y - 0.5, gnd_y, level=1)
+        else:
+            bottom_plate(cell, x, top, tracks[minus])
+            channel.reach(minus, x)
+
+    # termination, three stubs on each head for the coil current
+    base = 39.5
+    term = devices["XRterm"]
+    resistor(cell, term, 2.0, base)
+    for x in (3.5, 6.0, 8.5):
+        via(cell, x, base - 0.28, 1, 2)
+        channel.drop("coil_p", x, base - 0.28, 2)
+    head = base + term.um("l") + 0.28
+    for x in (4.75, 7.25):
+        via(cell, x, head, 1, 4)
+        channel.drop("coil_n", x, head, 4)
+
+    # high-pass resistor
+    hp_ends = resistor(cell, devices["XRhp"], 13.0, base, segments=2)
+    for net, x in zip(("e", "mid"), hp_ends):
+        via(cell, x, base - 0.28, 1, 2)
+        channel.drop(net, x, base - 0.28, 2)
+
+    # divider pair between dummies
+    segments, pitch = 8, 1.5
+    length = devices["XRtop"].um("l") / segments
+    top_ends = resistor(cell, devices["XRtop"], 18.5, base, segments)
+    bottom_ends = resistor(cell, devices["XRbot"], 18.5 + segments * pitch, base, segments)
+    dummies = [dummy_resistor(cell, 0.5, length, x, base) for x in (17.0, 18.5 + 2 * segments * pitch)]
+    ends = list(zip(("vdd", "mid"), top_ends)) + list(zip(("mid", "gnd"), bottom_ends))
+    ends += [("gnd", x) for x in dummies]
+    for net, x in ends:
+        via(cell, x, base - 0.28, 1, 2)
+        channel.drop(net, x, base - 0.28, 2)
+
+    # gnd track down to the tap rail
+    down = 25.0
+    wire(cell, "metal2", down, tracks["gnd"], down, gnd_y, 1.0)
+    via(cell, down, tracks["gnd"], 2, 3, flat=(3,))
+    via(cell, down, gnd_y, 1, 2)
+    channel.reach("gnd", down)
+    channel.draw()
+
+    # tap rail and labels
+    left, right = -1.0, 72.5
+    place(cell, "ptap1", {"w": f"{right - left:.2f}u", "l": f"{RAIL:.2f}u"}, left, gnd_y - RAIL / 2)
+    box(cell, "metal1", left, gnd_y - RAIL / 2, right, gnd_y + RAIL / 2)
+    label(cell, 1, left + 0.4, gnd_y, "gnd")
+    for port in ("coil_p", "coil_n", "e", "vdd"):
+        label(cell, 3, min(channel.spans[port]), tracks[port], port)
+    return cell
 
 
 # ----------------------------------------------------------------------------
@@ -337,8 +427,7 @@ def draw_stretch():
 
     # bottom plate to gnd
     gnd_y = -TAP_GAP - RAIL / 2
-    box(cell, "metal5", cap_x + cap_w / 2 - 1.0, gnd_y - 0.4, cap_x + cap_w / 2 + 1.0, cap_y - 0.5)
-    via(cell, cap_x + cap_w / 2, gnd_y, 1, 5)
+    bottom_plate(cell, cap_x + cap_w / 2, cap_y - 0.5, gnd_y, level=1)
 
     # timer resistor between dummies, at the cell edge
     timer = devices["XRtime"]
@@ -363,6 +452,7 @@ def draw_stretch():
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rx_core.gds"
     os.makedirs(os.path.dirname(target), exist_ok=True)
+    draw_frontend()
     draw_latch()
     draw_stretch()
     layout.write(target)
