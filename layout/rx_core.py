@@ -332,61 +332,56 @@ def draw_frontend():
     channel = Channel(cell, ["vdd", "mid", "e", "coil_p", "coil_n", "gnd"], 27.5, pitch=2.0, width=1.0)
     tracks = channel.tracks
     gnd_y = -TAP_GAP - RAIL / 2
-    cap_y = 1.6
+    cap_y, base = 1.6, 39.5
 
-    # capacitors, top plates up to their tracks
-    plates = {}
-    for name, x, landing in (("XCtop", 0.0, 4.0), ("XCbot", 26.5, 30.0), ("XCsh", 47.8, 51.0), ("XChp", 57.3, 60.0)):
+    # capacitors: MIM x, top plate landing x, bottom plate tab x
+    placement = {
+        "XCtop": (0.0,  4.0,   19.5),
+        "XChp":  (26.5, 29.5,  37.5),
+        "XCsh":  (43.5, 46.75, 46.75),
+        "XCbot": (53.0, 56.0,  62.0),
+    }
+    for name, (x, landing, tab) in placement.items():
         device = devices[name]
+        plus, minus = device.nodes
         width, length = capacitor(cell, device, x, cap_y)
-        plus = device.nodes[0]
         top_plate(cell, landing, tracks[plus], reach_y=cap_y + length - 1.0)
         channel.reach(plus, landing)
-        plates[name] = (x, width, length)
-
-    # bottom plates, to mid and e above or gnd below
-    for name, x in (("XCtop", 18.5), ("XCbot", 35.6), ("XCsh", 51.0), ("XChp", 68.0)):
-        minus = devices[name].nodes[1]
-        top = cap_y + plates[name][2] + 0.5
         if minus == "gnd":
-            bottom_plate(cell, x, cap_y - 0.5, gnd_y, level=1)
+            bottom_plate(cell, tab, cap_y - 0.5, gnd_y, level=1)
         else:
-            bottom_plate(cell, x, top, tracks[minus])
-            channel.reach(minus, x)
-
-    # termination, three stubs on each head for the coil current
-    base = 39.5
-    term = devices["XRterm"]
-    resistor(cell, term, 2.0, base)
-    for x in (3.5, 6.0, 8.5):
-        via(cell, x, base - 0.28, 1, 2)
-        channel.drop("coil_p", x, base - 0.28, 2)
-    head = base + term.um("l") + 0.28
-    for x in (4.75, 7.25):
-        via(cell, x, head, 1, 4)
-        channel.drop("coil_n", x, head, 4)
-
-    # high-pass resistor
-    hp_ends = resistor(cell, devices["XRhp"], 13.0, base, segments=2)
-    for net, x in zip(("e", "mid"), hp_ends):
-        via(cell, x, base - 0.28, 1, 2)
-        channel.drop(net, x, base - 0.28, 2)
+            bottom_plate(cell, tab, cap_y + length + 0.5, tracks[minus])
+            channel.reach(minus, tab)
 
     # divider pair between dummies
     segments, pitch = 8, 1.5
     length = devices["XRtop"].um("l") / segments
-    top_ends = resistor(cell, devices["XRtop"], 18.5, base, segments)
-    bottom_ends = resistor(cell, devices["XRbot"], 18.5 + segments * pitch, base, segments)
-    dummies = [dummy_resistor(cell, 0.5, length, x, base) for x in (17.0, 18.5 + 2 * segments * pitch)]
+    top_ends = resistor(cell, devices["XRtop"], 1.5, base, segments)
+    bottom_ends = resistor(cell, devices["XRbot"], 1.5 + segments * pitch, base, segments)
+    dummies = [dummy_resistor(cell, 0.5, length, x, base) for x in (0.0, 1.5 + 2 * segments * pitch)]
     ends = list(zip(("vdd", "mid"), top_ends)) + list(zip(("mid", "gnd"), bottom_ends))
     ends += [("gnd", x) for x in dummies]
+
+    # high-pass resistor
+    ends += list(zip(("e", "mid"), resistor(cell, devices["XRhp"], 38.0, base, segments=2)))
     for net, x in ends:
         via(cell, x, base - 0.28, 1, 2)
         channel.drop(net, x, base - 0.28, 2)
 
+    # termination, several stubs on each head for the coil current
+    term = devices["XRterm"]
+    resistor(cell, term, 28.0, base)
+    for x in (30.0, 32.0, 34.0):
+        via(cell, x, base - 0.28, 1, 2)
+        channel.drop("coil_p", x, base - 0.28, 2)
+    head = base + term.um("l") + 0.28
+    for x in (31.0, 33.0):
+        via(cell, x, head, 1, 4)
+        channel.drop("coil_n", x, head, 4)
+
     # gnd track down to the tap rail
     down = 25.0
-    wire(cell, "metal2", down, tracks["gnd"], down, gnd_y, 1.0)
+    wire(cell, "metal2", down, tracks["gnd"], down, gnd_y, 0.6)
     via(cell, down, tracks["gnd"], 2, 3, flat=(3,))
     via(cell, down, gnd_y, 1, 2)
     channel.reach("gnd", down)
