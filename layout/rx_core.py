@@ -37,11 +37,11 @@ LAYERS = {
 CUT        = 0.19   # via1 to via4
 PAD_SHORT  = 0.26   # via pads of metal2 to metal4 hold the 0.144 um2 area
 PAD_LONG   = 0.56
-TRACK      = 0.20   # metal3 channel tracks
+TRACK      = 0.26   # metal3 channel tracks, as tall as the via pads
 PITCH      = 0.50
 RAIL       = 0.78   # supply rails over the tap strips
 TAP_GAP    = 0.52   # active edge to the tap strip
-DEVICE_GAP = 1.10   # active to active along a row
+DEVICE_GAP = 0.80   # active to active along a row
 STUB       = 0.20   # metal2 and metal4 drops to the tracks
 
 layout = pya.Layout()
@@ -49,9 +49,8 @@ layout.dbu = 0.001
 library = "SG13_dev"
 
 
-def layer(name, purpose=None):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype if purpose is None else purpose)
+def layer(name):
+    return layout.layer(*LAYERS[name])
 
 
 # ----------------------------------------------------------------------------
@@ -124,7 +123,6 @@ def place(cell, name, params, x, y, mirror=False):
     pcell = layout.create_cell(name, library, params)
     trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
     cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-    return pcell
 
 
 # ----------------------------------------------------------------------------
@@ -132,19 +130,18 @@ def place(cell, name, params, x, y, mirror=False):
 # ----------------------------------------------------------------------------
 
 class Row:
-    """One row of MOS devices with its supply rail and tap strip.
+    """MOS devices in a row over their supply rail and tap strip.
 
-    Local y grows from the rail side into the channel, so the PMOS row is the
-    NMOS row turned over. Source and drain columns go up to the channel tracks
-    on metal2 (NMOS) or metal4 (PMOS), and supply columns drop to the rail on
-    metal1.
+    Local y runs from the rail into the channel, so the PMOS row is the NMOS
+    row turned over. NMOS terminals rise on metal2 and PMOS terminals fall on
+    metal4, so the two sets of stubs never meet in the channel.
     """
 
-    def __init__(self, cell, kind, base, supply):
-        self.cell, self.kind, self.base, self.supply = cell, kind, base, supply
+    def __init__(self, cell, kind, base, supply, finger):
+        self.cell, self.kind, self.base, self.supply, self.finger = cell, kind, base, supply, finger
         self.sign = 1 if kind == "nmos" else -1
         self.level = 2 if kind == "nmos" else 4
-        self.left = self.right = None
+        self.right = 0.0
         self.terminals = []
 
     def y(self, local):
@@ -178,7 +175,6 @@ class Row:
             else:
                 self.terminal(net, centre, finger - 0.20)
 
-        self.left = x if self.left is None else self.left
         self.right = right + 0.55
         return right + DEVICE_GAP
 
@@ -230,17 +226,13 @@ def logic_cell(name, nmos, pmos, tracks):
     nmos_finger = max(finger(devices[n]) for n in nmos)
     pmos_finger = max(finger(devices[n]) for n in pmos)
     channel = Channel(cell, tracks, nmos_finger + 1.10)
-    top = channel.top + 1.10 + pmos_finger
+    lower = Row(cell, "nmos", 0.0, "gnd", nmos_finger)
+    upper = Row(cell, "pmos", channel.top + 1.10 + pmos_finger, "vdd", pmos_finger)
 
-    lower = Row(cell, "nmos", 0.0, "gnd")
-    upper = Row(cell, "pmos", top, "vdd")
-    x = 0.0
-    for n in nmos:
-        x = lower.add(devices[n], x)
-    x = 0.0
-    for n in pmos:
-        x = upper.add(devices[n], x)
-    upper.finger = pmos_finger
+    for row, names in ((lower, nmos), (upper, pmos)):
+        x = 0.0
+        for n in names:
+            x = row.add(devices[n], x)
     return cell, devices, lower, upper, channel
 
 
@@ -254,7 +246,8 @@ def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None):
     left = -0.60
     gnd_y = lower.rail(left, rail_right or right)
     vdd_y = upper.rail(left, right)
-    box(cell, "nwell", left - 0.30, upper.base - upper.finger - 0.60, right + 0.30, upper.y(-TAP_GAP - RAIL - 0.30))
+    well_bottom = upper.y(upper.finger + 0.60)
+    box(cell, "nwell", left - 0.30, well_bottom, right + 0.30, upper.y(-TAP_GAP - RAIL - 0.30))
     label(cell, 1, left + 0.4, gnd_y, "gnd")
     label(cell, 1, left + 0.4, vdd_y, "vdd")
     for port in ports:
@@ -268,7 +261,7 @@ def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None):
 def draw_latch():
     nmos = ["XMpor_n", "XMq_np", "XMq_ns", "XMq_nq", "XMqb_nq", "XMqb_nr", "XMbuf_nq", "XMbuf_np", "XMdrv_n"]
     pmos = ["XMpor_p", "XMq_ps", "XMq_pq", "XMqb_pq", "XMqb_pr", "XMbuf_pq", "XMbuf_pp", "XMdrv_p"]
-    tracks = ["por_n", "por", "set_n", "q_1", "q", "qb", "qb_1", "reset_n", "buf_1", "out_n", "out"]
+    tracks = ["por_n", "por", "set_n", "q_1", "q", "reset_n", "qb_1", "qb", "buf_1", "out_n", "out"]
     ports = ["set_n", "reset_n", "por_n", "out"]
     cell, devices, lower, upper, channel = logic_cell("rx_latch", nmos, pmos, tracks)
     finish_logic(cell, lower, upper, channel, ports, max(lower.right, upper.right) + 0.6)
@@ -279,7 +272,7 @@ def draw_latch():
 # Passive helpers
 # ----------------------------------------------------------------------------
 
-def resistor(cell, device, x, y, segments=1, mirror=False):
+def resistor(cell, device, x, y, segments=1):
     """rppd in series segments of equal length; returns the x of its two end pads.
 
     With an even count both ends sit at the bottom, at y - 0.28.
@@ -406,8 +399,8 @@ def draw_stretch():
             "XMout_nr", "XMinv_n", "XMdet_n", "XMdone_nn", "XMdone_n"]
     pmos = ["XMst_pf", "XMst_pr", "XMst_pp", "XMrun_ps", "XMrun_pd", "XMout_pf", "XMout_pp", "XMout_pd",
             "XMout_pr", "XMinv_p", "XMfill", "XMdet_p", "XMkick", "XMdone_np", "XMdone_p"]
-    tracks = ["fire_n", "por_n", "state", "st_1", "st_2", "run_n", "run_1", "out_2", "out_1", "out_p",
-              "done", "done_n", "ramp", "ramp_n", "blank", "blank_n"]
+    tracks = ["st_2", "fire_n", "st_1", "state", "por_n", "run_n", "run_1", "blank", "out_1", "blank_n",
+              "out_2", "done", "ramp", "done_n", "out_p", "ramp_n"]
     ports = ["fire_n", "por_n", "blank", "blank_n"]
     cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks)
     right = max(lower.right, upper.right) + 0.6
@@ -416,7 +409,7 @@ def draw_stretch():
     ramp = channel.tracks["ramp"]
     landing = right + 1.2
     cap_x, cap_y = landing + 1.8, 1.6
-    cap_w, cap_l = capacitor(cell, devices["XCtime"], cap_x, cap_y)
+    cap_w, _ = capacitor(cell, devices["XCtime"], cap_x, cap_y)
     top_plate(cell, landing, ramp, cap_x + 1.0)
     channel.reach("ramp", landing)
 
