@@ -259,9 +259,9 @@ def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None):
 # ----------------------------------------------------------------------------
 
 def draw_latch():
-    nmos = ["XMpor_n", "XMq_np", "XMq_ns", "XMq_nq", "XMqb_nq", "XMqb_nr", "XMbuf_nq", "XMbuf_np", "XMdrv_n"]
-    pmos = ["XMpor_p", "XMq_ps", "XMq_pq", "XMqb_pq", "XMqb_pr", "XMbuf_pq", "XMbuf_pp", "XMdrv_p"]
-    tracks = ["por_n", "por", "set_n", "q_1", "q", "reset_n", "qb_1", "qb", "buf_1", "out_n", "out"]
+    nmos = ["XMdrv_n", "XMbuf_np", "XMbuf_nq", "XMpor_n", "XMq_np", "XMq_ns", "XMq_nq", "XMqb_nq", "XMqb_nr"]
+    pmos = ["XMdrv_p", "XMbuf_pp", "XMbuf_pq", "XMpor_p", "XMq_ps", "XMq_pq", "XMqb_pq", "XMqb_pr"]
+    tracks = ["qb_1", "buf_1", "q_1", "por", "reset_n", "q", "por_n", "out", "set_n", "out_n", "qb"]
     ports = ["set_n", "reset_n", "por_n", "out"]
     cell, devices, lower, upper, channel = logic_cell("rx_latch", nmos, pmos, tracks)
     finish_logic(cell, lower, upper, channel, ports, max(lower.right, upper.right) + 0.6)
@@ -395,12 +395,12 @@ def draw_frontend():
 # ----------------------------------------------------------------------------
 
 def draw_stretch():
-    nmos = ["XMst_np", "XMst_nf", "XMst_nr", "XMrun_nd", "XMrun_ns", "XMout_np", "XMout_nf", "XMout_nd",
-            "XMout_nr", "XMinv_n", "XMdet_n", "XMdone_nn", "XMdone_n"]
-    pmos = ["XMst_pf", "XMst_pr", "XMst_pp", "XMrun_ps", "XMrun_pd", "XMout_pf", "XMout_pp", "XMout_pd",
-            "XMout_pr", "XMinv_p", "XMfill", "XMdet_p", "XMkick", "XMdone_np", "XMdone_p"]
-    tracks = ["st_2", "fire_n", "st_1", "state", "por_n", "run_n", "run_1", "blank", "out_1", "blank_n",
-              "out_2", "done", "ramp", "done_n", "out_p", "ramp_n"]
+    nmos = ["XMinv_n", "XMout_np", "XMout_nf", "XMst_np", "XMst_nf", "XMout_nd", "XMout_nr", "XMst_nr", "XMrun_ns",
+            "XMrun_nd", "XMdone_n", "XMdone_nn", "XMdet_n"]
+    pmos = ["XMinv_p", "XMout_pp", "XMout_pf", "XMst_pp", "XMst_pf", "XMout_pd", "XMout_pr", "XMst_pr", "XMrun_ps",
+            "XMrun_pd", "XMfill", "XMdone_p", "XMkick", "XMdone_np", "XMdet_p"]
+    tracks = ["out_1", "out_2", "st_2", "run_1", "st_1", "blank_n", "ramp", "fire_n", "por_n", "done", "run_n",
+              "ramp_n", "blank", "out_p", "done_n", "state"]
     ports = ["fire_n", "por_n", "blank", "blank_n"]
     cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks)
     right = max(lower.right, upper.right) + 0.6
