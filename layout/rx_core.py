@@ -405,22 +405,11 @@ def draw_stretch():
     cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks)
     right = max(lower.right, upper.right) + 0.6
 
-    # timer capacitor, top plate to ramp
-    ramp = channel.tracks["ramp"]
-    landing = right + 1.2
-    cap_x, cap_y = landing + 1.8, 1.6
-    cap_w, _ = capacitor(cell, devices["XCtime"], cap_x, cap_y)
-    top_plate(cell, landing, ramp, cap_x + 1.0)
-    channel.reach("ramp", landing)
-
-    # bottom plate to gnd
+    # timer resistor between dummies, next to the rows
     gnd_y = -TAP_GAP - RAIL / 2
-    bottom_plate(cell, cap_x + cap_w / 2, cap_y - 0.5, gnd_y, level=1)
-
-    # timer resistor between dummies, at the cell edge
     timer = devices["XRtime"]
     pitch = timer.um("w") + 1.0
-    res_x, res_y = cap_x + cap_w + 1.6 + pitch, 1.5
+    res_x, res_y = right + 1.0 + pitch, 1.5
     ends = resistor(cell, timer, res_x, res_y, segments=2)
     for x in (res_x - pitch, res_x + 2 * pitch):
         dummy_resistor(cell, timer.um("w"), timer.um("l") / 2, x, res_y, gnd_y)
@@ -428,7 +417,15 @@ def draw_stretch():
         via(cell, x, res_y - 0.28, 1, 2)
         channel.drop(net, x, res_y - 0.28, 2)
 
-    edge = res_x + 3 * pitch + 0.4
+    # timer capacitor at the cell edge, top plate to ramp
+    landing = res_x + 3 * pitch + 1.3
+    cap_x, cap_y = landing + 1.8, 1.6
+    cap_w, _ = capacitor(cell, devices["XCtime"], cap_x, cap_y)
+    top_plate(cell, landing, channel.tracks["ramp"], cap_x + 1.0)
+    channel.reach("ramp", landing)
+    bottom_plate(cell, cap_x + cap_w / 2, cap_y - 0.5, gnd_y, level=1)
+
+    edge = cap_x + cap_w + 1.0
     finish_logic(cell, lower, upper, channel, ports, right, rail_right=edge)
     return cell
 
