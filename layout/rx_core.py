@@ -35,7 +35,8 @@ LAYERS = {
 }
 
 CUT        = 0.19   # via1 to via4
-PAD_SHORT  = 0.26   # via pads of metal2 to metal4 hold the 0.144 um2 area
+PAD_METAL1 = 0.30   # square, for the 0.09 um2 metal1 area
+PAD_SHORT  = 0.26   # metal2 to metal5 pads, for the 0.144 um2 area
 PAD_LONG   = 0.56
 TRACK      = 0.26   # metal3 channel tracks, as tall as the via pads
 PITCH      = 0.50
@@ -103,7 +104,7 @@ def via(cell, x, y, bottom, top, flat=()):
     """Via stack between metal levels; pads on the levels in flat run along x."""
     for level in range(bottom, top + 1):
         if level == 1:
-            pad(cell, "metal1", x, y, 0.30, 0.30)
+            pad(cell, "metal1", x, y, PAD_METAL1, PAD_METAL1)
         else:
             width, height = (PAD_LONG, PAD_SHORT) if level in flat else (PAD_SHORT, PAD_LONG)
             pad(cell, f"metal{level}", x, y, width, height)
