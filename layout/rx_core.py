@@ -153,28 +153,32 @@ class Row:
 
     def add(self, device, x):
         width, length, fingers = device.um("w"), device.um("l"), int(device.values.get("ng", 1))
-        finger = width / fingers
         step = length + 0.38
         right = x + fingers * step + 0.30
         drain, gate, source, bulk = device.nodes
         assert bulk == self.supply, device.name
+
+        # Every device meets the channel at the same line and narrow ones stand
+        # off the rail instead, which keeps the signal stubs short.
+        top = self.finger
+        low = top - width / fingers
         place(self.cell, self.kind, {"w": device.values["w"], "l": device.values["l"], "ng": fingers},
-              x, self.base, mirror=self.sign < 0)
+              x, self.y(low), mirror=self.sign < 0)
 
         # gate strap and contact
-        self.box("poly", x + 0.34, finger + 0.18, right + 0.55, finger + 0.40)
-        self.box("poly", right + 0.25, finger + 0.10, right + 0.55, finger + 0.40)
-        self.box("cont", right + 0.32, finger + 0.17, right + 0.48, finger + 0.33)
-        self.terminal(gate, right + 0.40, finger + 0.25)
+        self.box("poly", x + 0.34, top + 0.18, right + 0.55, top + 0.40)
+        self.box("poly", right + 0.25, top + 0.10, right + 0.55, top + 0.40)
+        self.box("cont", right + 0.32, top + 0.17, right + 0.48, top + 0.33)
+        self.terminal(gate, right + 0.40, top + 0.25)
 
         # source and drain columns
         for column in range(fingers + 1):
             net = source if column % 2 == 0 else drain
             centre = x + 0.15 + column * step
             if net == self.supply:
-                self.box("metal1", centre - 0.08, -TAP_GAP, centre + 0.08, 0.10)
+                self.box("metal1", centre - 0.08, -TAP_GAP, centre + 0.08, low + 0.10)
             else:
-                self.terminal(net, centre, finger - 0.20)
+                self.terminal(net, centre, top - 0.20)
 
         self.right = right + 0.55
         return right + DEVICE_GAP
