@@ -44,6 +44,7 @@ RAIL       = 0.78   # supply rails over the tap strips
 TAP_GAP    = 0.52   # active edge to the tap strip
 DEVICE_GAP = 0.80   # active to active along a row
 STUB       = 0.20   # metal2 and metal4 drops to the tracks
+JUMPER     = -0.22  # metal1 joints under a row, 0.22 clear of the wide rail
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -144,6 +145,7 @@ class Row:
         self.level = 2 if kind == "nmos" else 4
         self.right = 0.0
         self.terminals = []
+        self.drops = []
 
     def y(self, local):
         return self.base + self.sign * local
@@ -177,15 +179,25 @@ class Row:
             centre = x + 0.15 + column * step
             if net == self.supply:
                 self.box("metal1", centre - 0.08, -TAP_GAP, centre + 0.08, low + 0.10)
+                self.drops.append(centre)
             else:
-                self.terminal(net, centre, top - 0.20)
+                self.terminal(net, centre, top - 0.20, low)
 
         self.right = right + 0.55
         return right + DEVICE_GAP
 
-    def terminal(self, net, x, local):
-        via(self.cell, x, self.y(local), 1, self.level)
-        self.terminals.append((net, x, self.y(local)))
+    def terminal(self, net, x, local, low=None):
+        self.terminals.append((net, x, self.y(local), low))
+
+    def join(self, net):
+        """Two neighbouring columns joined on metal1 between the devices and the rail."""
+        (_, left, _, left_low), (_, right, _, right_low) = sorted(
+            (terminal for terminal in self.terminals if terminal[0] == net), key=lambda terminal: terminal[1])
+        assert not any(left < x < right for x in self.drops), net
+        for x, low in ((left, left_low), (right, right_low)):
+            self.box("metal1", x - 0.08, JUMPER - 0.08, x + 0.08, low + 0.10)
+        self.box("metal1", left - 0.08, JUMPER - 0.08, right + 0.08, JUMPER + 0.08)
+        self.terminals = [terminal for terminal in self.terminals if terminal[0] != net]
 
     def rail(self, left, right):
         """Supply rail on its tap strip, with the tap PCell under it."""
@@ -218,14 +230,18 @@ class Channel:
 
     def draw(self, rows=()):
         for row in rows:
-            for net, x, y in row.terminals:
+            for net, x, y, _ in row.terminals:
+                via(self.cell, x, y, 1, row.level)
                 self.drop(net, x, y, row.level)
         for net, xs in self.spans.items():
             wire(self.cell, "metal3", min(xs), self.tracks[net], max(xs), self.tracks[net], self.width)
 
 
-def logic_cell(name, nmos, pmos, tracks):
-    """Two facing rows of the cell's MOS devices and the channel between them."""
+def logic_cell(name, nmos, pmos, tracks, joints=()):
+    """Two facing rows of the cell's MOS devices and the channel between them.
+
+    The nets in joints link two neighbouring columns of one row and take no track.
+    """
     devices = read_devices(name)
     cell = layout.create_cell(name)
     nmos_finger = max(finger(devices[n]) for n in nmos)
@@ -238,6 +254,9 @@ def logic_cell(name, nmos, pmos, tracks):
         x = 0.0
         for n in names:
             x = row.add(devices[n], x)
+    for net in joints:
+        row = lower if any(terminal[0] == net for terminal in lower.terminals) else upper
+        row.join(net)
     return cell, devices, lower, upper, channel
 
 
@@ -264,11 +283,12 @@ def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None):
 # ----------------------------------------------------------------------------
 
 def draw_latch():
-    nmos = ["XMdrv_n", "XMbuf_np", "XMbuf_nq", "XMpor_n", "XMq_np", "XMq_ns", "XMq_nq", "XMqb_nq", "XMqb_nr"]
+    nmos = ["XMdrv_n", "XMbuf_np", "XMbuf_nq", "XMpor_n", "XMq_np", "XMq_nq", "XMq_ns", "XMqb_nr", "XMqb_nq"]
     pmos = ["XMdrv_p", "XMbuf_pp", "XMbuf_pq", "XMpor_p", "XMq_ps", "XMq_pq", "XMqb_pq", "XMqb_pr"]
-    tracks = ["qb_1", "buf_1", "q_1", "por", "reset_n", "q", "por_n", "out", "set_n", "out_n", "qb"]
+    tracks = ["por", "reset_n", "q", "por_n", "out", "set_n", "out_n", "qb"]
+    joints = ["q_1", "qb_1", "buf_1"]
     ports = ["set_n", "reset_n", "por_n", "out"]
-    cell, devices, lower, upper, channel = logic_cell("rx_latch", nmos, pmos, tracks)
+    cell, devices, lower, upper, channel = logic_cell("rx_latch", nmos, pmos, tracks, joints)
     finish_logic(cell, lower, upper, channel, ports, max(lower.right, upper.right) + 0.6)
     return cell
 
@@ -400,14 +420,15 @@ def draw_frontend():
 # ----------------------------------------------------------------------------
 
 def draw_stretch():
-    nmos = ["XMinv_n", "XMout_np", "XMout_nf", "XMst_np", "XMst_nf", "XMout_nd", "XMout_nr", "XMst_nr", "XMrun_ns",
-            "XMrun_nd", "XMdone_n", "XMdone_nn", "XMdet_n"]
+    nmos = ["XMinv_n", "XMout_np", "XMout_nf", "XMout_nd", "XMout_nr", "XMst_np", "XMst_nf", "XMst_nr", "XMrun_nd",
+            "XMrun_ns", "XMdone_n", "XMdone_nn", "XMdet_n"]
     pmos = ["XMinv_p", "XMout_pp", "XMout_pf", "XMst_pp", "XMst_pf", "XMout_pd", "XMout_pr", "XMst_pr", "XMrun_ps",
             "XMrun_pd", "XMfill", "XMdone_p", "XMkick", "XMdone_np", "XMdet_p"]
-    tracks = ["out_1", "out_2", "st_2", "run_1", "st_1", "blank_n", "ramp", "fire_n", "por_n", "done", "run_n",
-              "ramp_n", "blank", "out_p", "done_n", "state"]
+    tracks = ["out_1", "out_2", "blank_n", "ramp", "fire_n", "por_n", "done", "run_n", "ramp_n", "blank", "done_n",
+              "state"]
+    joints = ["st_1", "st_2", "run_1", "out_p"]
     ports = ["fire_n", "por_n", "blank", "blank_n"]
-    cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks)
+    cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks, joints)
     right = max(lower.right, upper.right) + 0.6
 
     # timer resistor between dummies, next to the rows
