@@ -193,7 +193,8 @@ class Row:
         """Two neighbouring columns joined on metal1 between the devices and the rail."""
         (_, left, _, left_low), (_, right, _, right_low) = sorted(
             (terminal for terminal in self.terminals if terminal[0] == net), key=lambda terminal: terminal[1])
-        assert not any(left < x < right for x in self.drops), net
+        columns = self.drops + [x for other, x, _, low in self.terminals if low is not None and other != net]
+        assert not any(left < x < right for x in columns), net
         for x, low in ((left, left_low), (right, right_low)):
             self.box("metal1", x - 0.08, JUMPER - 0.08, x + 0.08, low + 0.10)
         self.box("metal1", left - 0.08, JUMPER - 0.08, right + 0.08, JUMPER + 0.08)
