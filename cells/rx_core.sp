@@ -18,16 +18,4 @@ Xstretch_l  fire_l_n por_n blank_l blank_l_n vdd gnd               rx_stretch
 * output latch
 Xlatch      fire_h_n fire_l_n por_n out vdd gnd                    rx_latch
 
-* wire loads
-* The blanking nets cross to the other half of the core, so they carry the
-* longest wires.
-Cw_e        e          gnd  8f
-Cw_fire_h   fire_h_n   gnd  4f
-Cw_fire_l   fire_l_n   gnd  4f
-Cw_blank_h  blank_h    gnd  6f
-Cw_blank_hn blank_h_n  gnd  6f
-Cw_blank_l  blank_l    gnd  6f
-Cw_blank_ln blank_l_n  gnd  6f
-Cw_por      por_n      gnd  4f
-
 .ends rx_core

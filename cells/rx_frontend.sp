@@ -4,10 +4,6 @@
 
 .subckt rx_frontend coil_p coil_n e vdd gnd
 
-* coil return
-* The live-end receiver grounds coil_n on a metal strap, written as a resistor.
-Rwire    coil_n   gnd      0.5                             ; wire
-
 * termination
 XRterm   coil_p   coil_n   gnd   rppd      w=8u    l=2u    ; 74 Ohm at typical, damps 5 nH against the coil_p load
 
@@ -15,9 +11,8 @@ XRterm   coil_p   coil_n   gnd   rppd      w=8u    l=2u    ; 74 Ohm at typical, 
 * a = Chp/(Chp + Csh + Schmitt inputs) is near 0.7, so the slow-corner lobe
 * clears the threshold while the fast-corner counter lobe keeps E above -0.5 V.
 XChp     coil_p   e              cap_cmim  w=14u   l=14u   ; 294 fF
-XCsh     e        gnd            cap_cmim  w=6.5u  l=6.5u  ; 63 fF, plus about 70 fF of Schmitt inputs
+XCsh     e        gnd            cap_cmim  w=7.3u  l=7.3u  ; 81 fF, plus about 50 fF of Schmitt inputs
 XRhp     e        mid      gnd   rppd      w=0.5u  l=25u   ; 13 kOhm, 5 ns with the 0.4 pF at E
-Cw1      e        gnd      4f                              ; wire
 
 * mid-rail bias
 * Ctop is larger than Cbot by the capacitance at E, so mid and E start at

@@ -4,46 +4,73 @@
 
 .subckt rx_schmitt e blank_h blank_h_n blank_l blank_l_n fire_h_n fire_l_n vdd gnd
 
-* Each Schmitt is a balanced inverter pair closed by an R1/R2 divider, so its
-* thresholds sit at VDD/2 +- (R1/R2)*VDD/2 and follow V_mid at every corner.
-* The capacitors across R1 and R2 keep the divider ratio at high frequency.
+* ============================================================================
+* Bias
+* ============================================================================
+* A resistor into a diode, with no loop, so no start-up circuit is needed.
 
-* ST_H divider
-XRH1     e        gh       gnd   rppd      w=0.5u  l=15.7u ; 8 kOhm, V_t near 0.13 V at typical
-XRH2     yh       gh       gnd   rppd      w=0.5u  l=88u   ; 46 kOhm
-XCH1     e        gh             cap_cmim  w=8u    l=8u    ; 96 fF, E follows to gh without RC delay
-XCH2     yh       gh             cap_cmim  w=3.5u  l=3.5u  ; 18 fF
+XRbias   vdd      nbias    gnd   rppd      w=0.5u  l=162u  ; 84 kOhm, 10 uA at typical
+XMbias   nbias    nbias    gnd   gnd  sg13_lv_nmos w=1u    l=0.5u  ng=1
+XMpref   pbias    nbias    gnd   gnd  sg13_lv_nmos w=1u    l=0.5u  ng=1
+XMpbias  pbias    pbias    vdd   vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+XCnbias  nbias    gnd            cap_cmim  w=6u    l=6u
+XCpbias  vdd      pbias          cap_cmim  w=6u    l=6u
 
-* ST_H inverters
-XMH1     fire_h_n gh       sh    gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; firing pull-down
-XMH2     fire_h_n gh       vdd   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4  ; sets the trip point at VDD/2
-XMH3     yh       fire_h_n gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; feedback only
-XMH4     yh       fire_h_n vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+* ============================================================================
+* ST_H, fires on E above V_mid + V_t
+* ============================================================================
+* The input device rests just below its trip current. Its gate is coupled
+* from E and biased at 0.85 of the gate voltage that a matched replica
+* needs for the load current, so V_t follows the NMOS threshold and
+* tracks V_mid through the coupling.
 
-* ST_H hold
-* The series pair cuts the pull-down while held, so E up to VDD + 0.5 V
-* cannot fire ST_H against the small pull-ups.
-XMH5     fire_h_n blank_h_n vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; clears fire_h_n
-XMH6     fire_h_n blank_l_n vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMH7     sh       blank_h_n sh2  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4  ; 2 x MH1, small drop when firing
-XMH8     sh2      blank_l_n gnd  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4
+* replica and gate bias
+XMHr     rh       rh       gnd   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; same as XMH1
+XMHrs    rh       pbias    vdd   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2  ; 20 uA at typical
+XRHa     rh       gbh      gnd   rppd      w=0.5u  l=114u  ; 59 kOhm, sets V_t
+XRHb     gbh      gnd      gnd   rppd      w=0.5u  l=655u  ; 341 kOhm, draws a twentieth of the replica current
+XCHb     gbh      gnd            cap_cmim  w=12u   l=12u   ; 0.2 pF, holds the bias against kickback
+XRHg     gbh      gh       gnd   rppd      w=0.5u  l=288u  ; 150 kOhm, 35 ns with XCHc
+XCHc     e        gh             cap_cmim  w=11.5u l=11.5u ; 200 fF, passes 0.8 of E
 
-* ST_L divider
-XRL1     e        gl       gnd   rppd      w=0.5u  l=19u   ; 10 kOhm, longer than RH1 for the wider MP2 below
-XRL2     fire_l_n gl       gnd   rppd      w=0.5u  l=88u   ; 46 kOhm
-XCL1     e        gl             cap_cmim  w=8u    l=8u    ; 96 fF
-XCL2     fire_l_n gl             cap_cmim  w=3.5u  l=3.5u  ; 18 fF
+* input, load and hold
+XMH1     dh       gh       sh1   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMH2     sh1      blank_h_n sh2  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4  ; 2 x XMH1, small drop when firing
+XMH3     sh2      blank_l_n gnd  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4
+XMH4     dh       pbias    vdd   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2  ; trip current, same as the replica
+XMH5     dh       blank_h_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; clears
+XMH6     dh       blank_l_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; holds against the counter lobe
 
-* ST_L inverters
-XML1     xl       gl       gnd   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2
-XML2     xl       gl       sl    vdd  sg13_lv_pmos w=12u   l=0.13u ng=6  ; firing pull-up, fast enough at slow_cold
-XML3     fire_l_n xl       gnd   gnd  sg13_lv_nmos w=1.5u  l=0.13u ng=1  ; drives the stretcher, latch and RL2
-XML4     fire_l_n xl       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2
+* output
+XMH7     fh       dh       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMH8     fh       dh       gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMH9     fire_h_n fh       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; stretcher, latch and wire
+XMH10    fire_h_n fh       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
 
-* ST_L hold
-XML5     xl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; clears xl
-XML6     xl       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XML7     sl       blank_h  sl2   vdd  sg13_lv_pmos w=24u   l=0.13u ng=12 ; 2 x ML2
-XML8     sl2      blank_l  vdd   vdd  sg13_lv_pmos w=24u   l=0.13u ng=12
+* ============================================================================
+* ST_L, fires on E below V_mid - V_t
+* ============================================================================
+* The complement of ST_H, a PMOS input biased from a PMOS replica.
+
+* replica and gate bias
+XMLr     rl       rl       vdd   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4  ; same as XML1
+XMLrs    rl       nbias    gnd   gnd  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XRLa     gbl      rl       gnd   rppd      w=0.5u  l=108u  ; 56 kOhm, sets V_t
+XRLb     vdd      gbl      gnd   rppd      w=0.5u  l=662u  ; 344 kOhm
+XCLb     vdd      gbl            cap_cmim  w=12u   l=12u
+XRLg     gbl      gl       gnd   rppd      w=0.5u  l=288u
+XCLc     e        gl             cap_cmim  w=11.5u l=11.5u
+
+* input, load and hold
+XML1     dl       gl       sl1   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XML2     sl1      blank_h  sl2   vdd  sg13_lv_pmos w=16u   l=0.13u ng=8
+XML3     sl2      blank_l  vdd   vdd  sg13_lv_pmos w=16u   l=0.13u ng=8
+XML4     dl       nbias    gnd   gnd  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XML5     dl       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XML6     dl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* output
+XML9     fire_l_n dl       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2
+XML10    fire_l_n dl       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
 
 .ends rx_schmitt
