@@ -2,6 +2,7 @@
 # rx_core.py    Receiver core cells drawn from the SG13G2 PCells
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -44,6 +45,7 @@ RAIL       = 0.78   # supply rails over the tap strips
 TAP_GAP    = 0.52   # active edge to the tap strip
 DEVICE_GAP = 0.80   # active to active along a row
 STUB       = 0.20   # metal2 and metal4 drops to the tracks
+PICKUP     = 0.80   # columns of wire ends beside a cell
 JUMPER     = -0.22  # metal1 joints under a row, 0.22 clear of the wide rail
 
 layout = pya.Layout()
@@ -171,7 +173,11 @@ class Row:
         self.box("poly", x + 0.34, top + 0.18, right + 0.55, top + 0.40)
         self.box("poly", right + 0.25, top + 0.10, right + 0.55, top + 0.40)
         self.box("cont", right + 0.32, top + 0.17, right + 0.48, top + 0.33)
-        self.terminal(gate, right + 0.40, top + 0.25)
+        if gate == self.supply:
+            self.box("metal1", right + 0.32, -TAP_GAP, right + 0.48, top + 0.40)
+            self.drops.append(right + 0.40)
+        else:
+            self.terminal(gate, right + 0.40, top + 0.25)
 
         # source and drain columns
         for column in range(fingers + 1):
@@ -185,6 +191,11 @@ class Row:
 
         self.right = right + 0.55
         return right + DEVICE_GAP
+
+    def dummy(self, model, x, width, length):
+        """One-finger device with every terminal on the rail, at an array end."""
+        values = {"w": f"{width:.2f}u", "l": f"{length:.2f}u", "ng": "1"}
+        return self.add(Device("dummy", [self.supply] * 4, model, values), x)
 
     def terminal(self, net, x, local, low=None):
         self.terminals.append((net, x, self.y(local), low))
@@ -238,13 +249,13 @@ class Channel:
             wire(self.cell, "metal3", min(xs), self.tracks[net], max(xs), self.tracks[net], self.width)
 
 
-def logic_cell(name, nmos, pmos, tracks, joints=()):
+def logic_cell(source, nmos, pmos, tracks, joints=(), name=None):
     """Two facing rows of the cell's MOS devices and the channel between them.
 
     The nets in joints link two neighbouring columns of one row and take no track.
     """
-    devices = read_devices(name)
-    cell = layout.create_cell(name)
+    devices = read_devices(source)
+    cell = layout.create_cell(name or source)
     nmos_finger = max(finger(devices[n]) for n in nmos)
     pmos_finger = max(finger(devices[n]) for n in pmos)
     channel = Channel(cell, tracks, nmos_finger + 1.10)
@@ -265,10 +276,21 @@ def finger(device):
     return device.um("w") / int(device.values.get("ng", 1))
 
 
-def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None):
-    """Tracks, rails, well and port labels."""
-    channel.draw([lower, upper])
+def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None, outer=(), inner=()):
+    """Tracks, rails, well and port labels.
+
+    Nets in outer and inner reach past the left and right cell edges, one
+    column each, for wires drawn by the level above.
+    """
     left = -0.60
+    pickups = {}
+    for index, net in enumerate(outer):
+        pickups[net] = left - 1.0 - PICKUP * index
+    for index, net in enumerate(inner):
+        pickups[net] = right + 1.0 + PICKUP * index
+    for net, x in pickups.items():
+        channel.reach(net, x)
+    channel.draw([lower, upper])
     gnd_y = lower.rail(left, rail_right or right)
     vdd_y = upper.rail(left, right)
     well_bottom = upper.y(upper.finger + 0.60)
@@ -276,7 +298,19 @@ def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None):
     label(cell, 1, left + 0.4, gnd_y, "gnd")
     label(cell, 1, left + 0.4, vdd_y, "vdd")
     for port in ports:
-        label(cell, 3, min(channel.spans[port]), channel.tracks[port], port, size=0.2)
+        x = pickups.get(port, min(channel.spans[port]))
+        label(cell, 3, x, channel.tracks[port], port, size=0.2)
+    return Block(cell, left, rail_right or right, gnd_y, vdd_y,
+                 {net: (x, channel.tracks[net]) for net, x in pickups.items()})
+
+
+class Block:
+    """A drawn cell as the level above sees it: edges, rails and wire ends."""
+
+    def __init__(self, cell, left, right, gnd_y, vdd_y, pins):
+        self.cell, self.left, self.right, self.gnd_y, self.vdd_y, self.pins = cell, left, right, gnd_y, vdd_y, pins
+        box = cell.dbbox()
+        self.bottom, self.top = box.bottom, box.top
 
 
 # ----------------------------------------------------------------------------
@@ -290,8 +324,8 @@ def draw_latch():
     joints = ["q_1", "qb_1", "buf_1"]
     ports = ["set_n", "reset_n", "por_n", "out"]
     cell, devices, lower, upper, channel = logic_cell("rx_latch", nmos, pmos, tracks, joints)
-    finish_logic(cell, lower, upper, channel, ports, max(lower.right, upper.right) + 0.6)
-    return cell
+    right = max(lower.right, upper.right) + 0.6
+    return finish_logic(cell, lower, upper, channel, ports, right, outer=ports)
 
 
 # ----------------------------------------------------------------------------
@@ -301,11 +335,12 @@ def draw_latch():
 def resistor(cell, device, x, y, segments=1):
     """rppd in series segments of equal length; returns the x of its two end pads.
 
-    With an even count both ends sit at the bottom, at y - 0.28.
+    With an even count both ends sit at the bottom, at y - 0.28. Segments are
+    rounded to 10 nm to keep the heads on the 5 nm grid.
     """
     width, length = device.um("w"), device.um("l")
     pitch = width + 1.0
-    params = {"w": device.values["w"], "l": f"{length / segments:.3f}u",
+    params = {"w": device.values["w"], "l": f"{length / segments:.2f}u",
               "NumberOfSegments": segments, "SegmentConnection": "Serial", "SegmentSpacing": f"{pitch:.2f}u"}
     place(cell, "rppd", params, x, y)
     return [x + width / 2, x + (segments - 1) * pitch + width / 2]
@@ -313,7 +348,7 @@ def resistor(cell, device, x, y, segments=1):
 
 def dummy_resistor(cell, width, length, x, y, tie_y=None):
     """rppd strip at an array end with both heads tied together, and to the rail at tie_y if given."""
-    place(cell, "rppd", {"w": f"{width}u", "l": f"{length:.3f}u"}, x, y)
+    place(cell, "rppd", {"w": f"{width}u", "l": f"{length:.2f}u"}, x, y)
     box(cell, "metal1", x + 0.02, y - 0.43 if tie_y is None else tie_y, x + width - 0.02, y + length + 0.43)
     return x + width / 2
 
@@ -332,7 +367,7 @@ def top_plate(cell, x, y, reach_x=None, reach_y=None):
     if reach_x is not None:
         box(cell, "topmetal1", x - 0.82, y - 0.82, reach_x, y + 0.82)
     else:
-        box(cell, "topmetal1", x - 0.82, y + 0.82, x + 0.82, reach_y)
+        box(cell, "topmetal1", x - 0.82, y + (0.82 if reach_y < y else -0.82), x + 0.82, reach_y)
 
 
 def bottom_plate(cell, x, plate_y, y, level=3):
@@ -344,6 +379,9 @@ def bottom_plate(cell, x, plate_y, y, level=3):
 # ----------------------------------------------------------------------------
 # rx_frontend
 # ----------------------------------------------------------------------------
+
+AXIS = 42.0   # x of the E column that the Schmitt pair is centred on
+
 
 def draw_frontend():
     devices = read_devices("rx_frontend")
@@ -381,7 +419,8 @@ def draw_frontend():
     ends = list(zip(("vdd", "mid"), top_ends)) + list(zip(("mid", "gnd"), bottom_ends))
     ends += [("gnd", x) for x in dummies]
 
-    # high-pass resistor
+    # high-pass resistor, E leaves upwards at the axis
+    channel.reach("e", AXIS)
     ends += list(zip(("e", "mid"), resistor(cell, devices["XRhp"], 38.0, base, segments=2)))
     for net, x in ends:
         via(cell, x, base - 0.28, 1, 2)
@@ -413,14 +452,17 @@ def draw_frontend():
     label(cell, 1, left + 0.4, gnd_y, "gnd")
     for port in ("coil_p", "coil_n", "e", "vdd"):
         label(cell, 3, min(channel.spans[port]), tracks[port], port)
-    return cell
+    pins = {net: (min(channel.spans[net]), tracks[net]) for net in ("coil_p", "coil_n", "vdd")}
+    pins["e"] = (AXIS, tracks["e"])
+    return Block(cell, left, right, gnd_y, None, pins)
 
 
 # ----------------------------------------------------------------------------
 # rx_stretch
 # ----------------------------------------------------------------------------
 
-def draw_stretch():
+def draw_stretch(name="rx_stretch", timer=True):
+    """The stretcher, or without its RC timer for the core, which draws both timers together."""
     nmos = ["XMinv_n", "XMout_np", "XMout_nf", "XMout_nd", "XMout_nr", "XMst_np", "XMst_nf", "XMst_nr", "XMrun_nd",
             "XMrun_ns", "XMdone_n", "XMdone_nn", "XMdet_n"]
     pmos = ["XMinv_p", "XMout_pp", "XMout_pf", "XMst_pp", "XMst_pf", "XMout_pd", "XMout_pr", "XMst_pr", "XMrun_ps",
@@ -429,8 +471,15 @@ def draw_stretch():
               "state"]
     joints = ["st_1", "st_2", "run_1", "out_p"]
     ports = ["fire_n", "por_n", "blank", "blank_n"]
-    cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks, joints)
+    devices = read_devices("rx_stretch")
+    mos_timer = devices["XCtime"].model != "cap_cmim"
+    if timer and mos_timer:
+        nmos = nmos + ["XCtime"]
+    cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks, joints, name=name)
     right = max(lower.right, upper.right) + 0.6
+    if not timer:
+        return finish_logic(cell, lower, upper, channel, ports + ["ramp"], right,
+                            outer=["fire_n", "por_n", "blank"], inner=["blank_n", "ramp"])
 
     # timer resistor between dummies, next to the rows
     gnd_y = -TAP_GAP - RAIL / 2
@@ -443,18 +492,368 @@ def draw_stretch():
     for net, x in zip(("blank_n", "ramp"), ends):
         via(cell, x, res_y - 0.28, 1, 2)
         channel.drop(net, x, res_y - 0.28, 2)
+    edge = res_x + 3 * pitch + 0.5
 
     # timer capacitor at the cell edge, top plate to ramp
-    landing = res_x + 3 * pitch + 1.3
-    cap_x, cap_y = landing + 1.8, 1.6
-    cap_w, _ = capacitor(cell, devices["XCtime"], cap_x, cap_y)
-    top_plate(cell, landing, channel.tracks["ramp"], cap_x + 1.0)
-    channel.reach("ramp", landing)
-    bottom_plate(cell, cap_x + cap_w / 2, cap_y - 0.5, gnd_y, level=1)
+    if not mos_timer:
+        landing = edge + 0.8
+        cap_x, cap_y = landing + 1.8, 1.6
+        cap_w, _ = capacitor(cell, devices["XCtime"], cap_x, cap_y)
+        top_plate(cell, landing, channel.tracks["ramp"], cap_x + 1.0)
+        channel.reach("ramp", landing)
+        bottom_plate(cell, cap_x + cap_w / 2, cap_y - 0.5, gnd_y, level=1)
+        edge = cap_x + cap_w + 1.0
 
-    edge = cap_x + cap_w + 1.0
-    finish_logic(cell, lower, upper, channel, ports, right, rail_right=edge)
-    return cell
+    return finish_logic(cell, lower, upper, channel, ports, right, rail_right=edge)
+
+
+# ----------------------------------------------------------------------------
+# rx_schmitt
+# ----------------------------------------------------------------------------
+
+SEGMENT  = 40.0                    # longest rppd segment of the ladders
+SHARED   = ["e", "nbias", "vdd"]   # tracks that cross the axis, lowest first
+CAP_GAP  = 3.0
+
+HALVES = {
+    "high": {"prefix": "H", "bias": ["XMpref", "XMpbias", "XCpbias"],
+             "nmos": ["XMHr", "XMH1"], "pmos": ["XMHrs", "XMH4"],
+             "ports": ["fire_h_n", "blank_h_n", "blank_l_n"]},
+    "low":  {"prefix": "L", "bias": ["XRbias", "XMbias", "XCnbias"],
+             "nmos": ["XMLrs", "XML4"], "pmos": ["XMLr", "XML1"],
+             "ports": ["fire_l_n", "blank_h", "blank_l"]},
+}
+
+
+def segments(device):
+    count = math.ceil(device.um("l") / SEGMENT - 1e-6)
+    return count + count % 2
+
+
+def half_devices(devices, side):
+    spec = HALVES[side]
+    own = ("XM" + spec["prefix"], "XR" + spec["prefix"], "XC" + spec["prefix"])
+    return [n for n in devices if n[:3] in own] + spec["bias"]
+
+
+def schmitt_half(side, devices, finger_n, finger_p):
+    """One comparator, drawn outwards from the axis: ladder, capacitors over it, then the rows."""
+    spec = HALVES[side]
+    names = half_devices(devices, side)
+    model = {n: devices[n].model for n in names}
+    nmos = [n for n in names if model[n].endswith("nmos")]
+    pmos = [n for n in names if model[n].endswith("pmos")]
+    resistors = [n for n in names if model[n] == "rppd"]
+    capacitors = sorted((n for n in names if model[n] == "cap_cmim"), key=lambda n: "e" not in devices[n].nodes)
+    matched_resistor = "XR" + spec["prefix"] + "a"
+    resistors.remove(matched_resistor)
+
+    # one track per net, the shared ones at the same height in both halves
+    tracks = list(SHARED)
+    for n in names:
+        device = devices[n]
+        nodes = device.nodes[:3] if n in nmos + pmos else device.nodes[:2]
+        supply = "gnd" if n in nmos else "vdd" if n in pmos else None
+        for net in nodes:
+            if net not in tracks and net not in ("gnd", supply):
+                tracks.append(net)
+
+    cell = layout.create_cell(f"rx_schmitt_{side}")
+    gnd_y = -TAP_GAP - RAIL / 2
+    channel = Channel(cell, tracks, finger_n + 1.10)
+    lower = Row(cell, "nmos", 0.0, "gnd", finger_n)
+    upper = Row(cell, "pmos", channel.top + 1.10 + finger_p, "vdd", finger_p)
+
+    # ladder, V_t resistor against the axis
+    res_y, x = 1.5, 1.0
+    matched = devices[matched_resistor]
+    width = matched.um("w")
+    pitch = width + 1.0
+    length = matched.um("l") / segments(matched)
+    ends = []
+    for n in [matched_resistor, None] + resistors + [None]:
+        if n is None:
+            dummy_resistor(cell, width, length, x, res_y, gnd_y)
+            x += pitch
+            continue
+        device = devices[n]
+        count = segments(device)
+        length = device.um("l") / count
+        ends += zip(device.nodes[:2], resistor(cell, device, x, res_y, count))
+        x += count * pitch
+    ladder_end = x
+    for net, x in ends:
+        if net == "gnd":
+            box(cell, "metal1", x - 0.15, gnd_y, x + 0.15, res_y - 0.28)
+        else:
+            via(cell, x, res_y - 0.28, 1, 2)
+            channel.drop(net, x, res_y - 0.28, 2)
+
+    # capacitors over the ladder, plates brought down to the tracks
+    cap_y, cap_x = res_y + SEGMENT + 3.0, 1.0
+    for n in capacitors:
+        device = devices[n]
+        plus, minus = device.nodes
+        width, length = capacitor(cell, device, cap_x, cap_y)
+        landing, tab = cap_x + 1.5, cap_x + width - 1.0
+        top_plate(cell, landing, channel.tracks[plus], reach_y=cap_y + 1.0)
+        channel.reach(plus, landing)
+        if minus == "gnd":
+            bottom_plate(cell, tab, cap_y - 0.5, gnd_y, level=1)
+        else:
+            bottom_plate(cell, tab, cap_y - 0.5, channel.tracks[minus])
+            channel.reach(minus, tab)
+        cap_x += width + CAP_GAP
+
+    # rows, matched pair between dummies, then the rest
+    rows_x = ladder_end + 2.0
+    for row, pair, members in ((lower, spec["nmos"], nmos), (upper, spec["pmos"], pmos)):
+        first = devices[pair[0]]
+        size = (finger(first), first.um("l"))
+        x = row.dummy(first.model, rows_x, *size)
+        for n in pair:
+            x = row.add(devices[n], x)
+        x = row.dummy(first.model, x, *size)
+        for n in members:
+            if n not in pair:
+                x = row.add(devices[n], x)
+    rows_right = max(lower.right, upper.right) + 0.6
+    edge = max(rows_right, cap_x)
+
+    # vdd track up to the PMOS rail
+    vdd_y = upper.rail(rows_x - 0.60, rows_right)
+    link = rows_x - 0.35
+    via(cell, link, vdd_y, 1, 2)
+    channel.drop("vdd", link, vdd_y, 2)
+
+    # wire ends at the axis and beyond the outer edge
+    for net in SHARED:
+        channel.reach(net, 0.0)
+    pins = {net: (0.0, channel.tracks[net]) for net in SHARED}
+    for index, net in enumerate(spec["ports"]):
+        pins[net] = (edge + 1.0 + PICKUP * index, channel.tracks[net])
+        channel.reach(net, pins[net][0])
+    channel.draw([lower, upper])
+
+    # rails and well
+    gnd_y = lower.rail(0.0, edge)
+    box(cell, "nwell", rows_x - 0.90, upper.y(upper.finger + 0.60), rows_right + 0.30, upper.y(-TAP_GAP - RAIL - 0.30))
+    block = Block(cell, 0.0, edge, gnd_y, vdd_y, pins)
+    block.vdd_x = rows_right - 1.0
+    return block, names
+
+
+def draw_schmitt():
+    devices = read_devices("rx_schmitt")
+    finger_n = max(finger(device) for device in devices.values() if device.model.endswith("nmos"))
+    finger_p = max(finger(device) for device in devices.values() if device.model.endswith("pmos"))
+    cell = layout.create_cell("rx_schmitt")
+    used = []
+    pins = {}
+    edges = {}
+
+    # ST_H mirrored to the left of E, ST_L to the right
+    for side, sign in (("high", -1), ("low", 1)):
+        half, names = schmitt_half(side, devices, finger_n, finger_p)
+        used += names
+        trans = pya.DTrans(pya.DTrans.M90 if sign < 0 else pya.DTrans.R0, pya.DVector(0, 0))
+        cell.insert(pya.DCellInstArray(half.cell.cell_index(), trans))
+        for net, (x, y) in half.pins.items():
+            pins[net] = (sign * x, y)
+        edges[side] = sign * half.right
+        gnd_y = half.gnd_y
+        if sign < 0:
+            vdd_x, vdd_y = -half.vdd_x, half.vdd_y
+    missing = set(devices) - set(used)
+    assert not missing and len(used) == len(set(used)), missing
+
+    # port labels
+    for net, (x, y) in pins.items():
+        if net != "nbias":
+            pad(cell, "metal3", x, y, 0.30, TRACK)
+            label(cell, 3, x, y, net, size=0.2)
+    box(cell, "metal1", -0.5, gnd_y - RAIL / 2, 0.5, gnd_y + RAIL / 2)
+    label(cell, 1, 0.0, gnd_y, "gnd")
+    block = Block(cell, edges["high"], edges["low"], gnd_y, vdd_y, pins)
+    block.vdd_x = vdd_x
+    return block
+
+
+# ----------------------------------------------------------------------------
+# rx_core
+# ----------------------------------------------------------------------------
+
+BUS       = ["fire_h_n", "blank_h_n", "ramp_h", "blank_l_n", "ramp_l", "blank_h", "blank_l", "fire_l_n", "por_n"]
+SIDES     = {"h": -1, "l": 1}
+LATCH_BUS = {"set_n": "fire_h_n", "reset_n": "fire_l_n", "por_n": "por_n"}
+GAP       = 8.0    # stretcher inner edge from the axis, room for the latch wires
+STRAP     = 1.0    # supply straps and bars
+BAND      = 3.0    # clearance between stacked parts
+
+
+class Placed:
+    """A block instance in the core, mirrored about its own origin when sign is -1."""
+
+    def __init__(self, top, block, x, y, sign=1):
+        self.block, self.x, self.y, self.sign = block, x, y, sign
+        trans = pya.DTrans(pya.DTrans.M90 if sign < 0 else pya.DTrans.R0, pya.DVector(x, y))
+        top.insert(pya.DCellInstArray(block.cell.cell_index(), trans))
+
+    def at(self, x, y):
+        return self.x + self.sign * x, self.y + y
+
+    def pin(self, net):
+        return self.at(*self.block.pins[net])
+
+    @property
+    def outer(self):
+        return self.x + self.sign * self.block.left
+
+    @property
+    def bottom(self):
+        return self.y + self.block.bottom
+
+    @property
+    def top(self):
+        return self.y + self.block.top
+
+
+def rail_to(top, x_from, x_to, y):
+    box(top, "metal1", x_from, y - RAIL / 2, x_to, y + RAIL / 2)
+    via(top, x_to, y, 1, 2)
+
+
+def draw_core(frontend, schmitt, stretch, latch):
+    top = layout.create_cell("rx_core")
+    timer = read_devices("rx_stretch")
+
+    # front end below, E on the axis
+    front = Placed(top, frontend, -AXIS, 0.0)
+
+    # Schmitt pair over it
+    pair = Placed(top, schmitt, 0.0, front.top + BAND - schmitt.bottom)
+    e_from, e_to = front.pin("e"), pair.pin("e")
+    via(top, *e_from, 3, 4, flat=(3,))
+    via(top, *e_to, 3, 4, flat=(3,))
+    wire(top, "metal4", e_from[0], e_from[1], e_to[0], e_to[1], 0.30)
+
+    # timers at the axis, resistors left and MOS capacitors right
+    base = pair.top + BAND + TAP_GAP + RAIL
+    resistor_device = timer["XRtime"]
+    capacitor_device = timer["XCtime"]
+    width, length = resistor_device.um("w"), resistor_device.um("l") / 2
+    pitch = width + 1.0
+    res_y = base + 1.5
+    cap_finger = finger(capacitor_device)
+    row = Row(top, "nmos", base, "gnd", cap_finger)
+    gnd_y = base - TAP_GAP - RAIL / 2
+    first = -1.0 - 6 * pitch
+    heads = {}
+    for index, owner in enumerate("dhllhd"):
+        x = first + index * pitch
+        if owner == "d":
+            dummy_resistor(top, width, length, x, res_y, gnd_y)
+            continue
+        place(top, "rppd", {"w": resistor_device.values["w"], "l": f"{length:.3f}u"}, x, res_y)
+        heads.setdefault(owner, []).append(x + width / 2)
+    x = 1.0
+    x = row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
+    for side in "hl":
+        drain, gate, source, bulk = capacitor_device.nodes
+        nodes = [drain, f"{gate}_{side}", source, bulk]
+        x = row.add(Device(f"XCtime_{side}", nodes, capacitor_device.model, capacitor_device.values), x)
+    x = row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
+    timer_gnd = row.rail(first - 0.5, row.right + 0.6)
+
+    # series joints under the segments, the outer pair on metal2 over the inner one's metal1
+    low = res_y - 0.28
+    outer, inner = heads["h"], heads["l"]
+    for x in outer:
+        via(top, x, low, 1, 2)
+    wire(top, "metal2", outer[0], low, outer[1], low, PAD_SHORT)
+    wire(top, "metal1", inner[0], low, inner[1], low, PAD_METAL1)
+
+    # bus between the timers and the stretchers
+    high = res_y + length + 0.28
+    bus = Channel(top, BUS, max(high, row.y(cap_finger + 0.25)) + 1.0)
+    for side in "hl":
+        for net, x in zip((f"blank_{side}_n", f"ramp_{side}"), heads[side]):
+            via(top, x, high, 1, 2)
+            bus.drop(net, x, high, 2)
+    for side, sign in SIDES.items():
+        for net in ("fire", "blank", "blank_n"):
+            name = f"fire_{side}_n" if net == "fire" else f"blank_{side}" if net == "blank" else f"blank_{side}_n"
+            if name in schmitt.pins:
+                x, y = pair.pin(name)
+                via(top, x, y, 3, 4, flat=(3,))
+                bus.drop(name, x, y, 4)
+
+    # stretchers over the bus, ST_H's on the left and ST_L's mirrored on the right
+    stretch_y = bus.top + BAND - stretch.bottom
+    ramp_x = stretch.pins["ramp"][0]
+    stretchers = {side: Placed(top, stretch, sign * (GAP + ramp_x), stretch_y, -sign) for side, sign in SIDES.items()}
+    for side, placed in stretchers.items():
+        names = {"fire_n": f"fire_{side}_n", "por_n": "por_n", "blank": f"blank_{side}",
+                 "blank_n": f"blank_{side}_n", "ramp": f"ramp_{side}"}
+        for net, name in names.items():
+            x, y = placed.pin(net)
+            via(top, x, y, 3, 4, flat=(3,))
+            bus.drop(name, x, y, 4)
+
+    # latch above, its wires down between the stretchers
+    output = Placed(top, latch, GAP / 2, max(placed.top for placed in stretchers.values()) + BAND - latch.bottom)
+    for net, name in LATCH_BUS.items():
+        x, y = output.pin(net)
+        via(top, x, y, 3, 4, flat=(3,))
+        bus.drop(name, x, y, 4)
+    bus.draw([row])
+
+    # supply straps on both sides, bars over the latch
+    left = min(front.outer, pair.x + schmitt.left, *(stretchers["h"].pin(n)[0] for n in ("fire_n", "por_n", "blank")))
+    right = max(pair.x + schmitt.right, *(stretchers["l"].pin(n)[0] for n in ("fire_n", "por_n", "blank")))
+    gnd_left, vdd_left = left - 3.0, left - 5.0
+    gnd_right, vdd_right = right + 3.0, right + 5.0
+    gnd_bar, vdd_bar = output.top + 2.0, output.top + 4.0
+    bottom = front.y + frontend.gnd_y
+    wire(top, "metal2", gnd_left, bottom, gnd_left, gnd_bar, STRAP)
+    wire(top, "metal2", vdd_left, bottom, vdd_left, vdd_bar, STRAP)
+    low_right = min(placed.y + stretch.gnd_y for placed in stretchers.values())
+    wire(top, "metal2", gnd_right, low_right, gnd_right, gnd_bar, STRAP)
+    wire(top, "metal2", vdd_right, low_right, vdd_right, vdd_bar, STRAP)
+    for x, y, width in ((gnd_left, gnd_bar, gnd_right), (vdd_left, vdd_bar, vdd_right)):
+        wire(top, "metal1", x, y, width, y, STRAP)
+        via(top, x, y, 1, 2)
+        via(top, width, y, 1, 2)
+
+    # rails out to the straps
+    rail_to(top, front.outer, gnd_left, front.y + frontend.gnd_y)
+    x, y = front.pin("vdd")
+    wire(top, "metal3", x, y, vdd_left, y, 1.0)
+    via(top, vdd_left, y, 2, 3, flat=(3,))
+    rail_to(top, pair.x + schmitt.left, gnd_left, pair.y + schmitt.gnd_y)
+    rail_to(top, pair.x + schmitt.vdd_x, vdd_left, pair.y + schmitt.vdd_y)
+    rail_to(top, first - 0.5, gnd_left, timer_gnd)
+    for side, placed in stretchers.items():
+        gnd, vdd = (gnd_left, vdd_left) if side == "h" else (gnd_right, vdd_right)
+        rail_to(top, placed.outer, gnd, placed.y + stretch.gnd_y)
+        rail_to(top, placed.outer, vdd, placed.y + stretch.vdd_y)
+    rail_to(top, output.outer, gnd_left, output.y + latch.gnd_y)
+    rail_to(top, output.outer, vdd_left, output.y + latch.vdd_y)
+
+    # port labels
+    for net in ("coil_p", "coil_n"):
+        x, y = front.pin(net)
+        pad(top, "metal3", x, y, 0.5, 0.5)
+        label(top, 3, x, y, net)
+    x = min(bus.spans["por_n"])
+    pad(top, "metal3", x, bus.tracks["por_n"], 0.3, TRACK)
+    label(top, 3, x, bus.tracks["por_n"], "por_n", size=0.2)
+    x, y = output.pin("out")
+    pad(top, "metal3", x, y, 0.3, TRACK)
+    label(top, 3, x, y, "out", size=0.2)
+    label(top, 1, vdd_left, vdd_bar, "vdd")
+    label(top, 1, gnd_left + 2.0, gnd_bar, "gnd")
+    return top
 
 
 # ----------------------------------------------------------------------------
@@ -464,7 +863,9 @@ def draw_stretch():
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rx_core.gds"
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    draw_frontend()
-    draw_latch()
+    frontend = draw_frontend()
+    latch = draw_latch()
     draw_stretch()
+    schmitt = draw_schmitt()
+    draw_core(frontend, schmitt, draw_stretch("rx_stretch_logic", timer=False), latch)
     layout.write(target)
