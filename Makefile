@@ -9,7 +9,7 @@ STIMULI := build/stim/.done
 
 .PHONY: all stimuli test prbs7 signoff counter-codes crossed layout clean
 
-all: stimuli
+all: stimuli layout
 
 # bench stimuli
 stimuli: $(STIMULI)

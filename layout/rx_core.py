@@ -479,7 +479,7 @@ def draw_stretch(name="rx_stretch", timer=True):
     right = max(lower.right, upper.right) + 0.6
     if not timer:
         return finish_logic(cell, lower, upper, channel, ports + ["ramp"], right,
-                            outer=["fire_n", "por_n", "blank"], inner=["blank_n", "ramp"])
+                            inner=["fire_n", "por_n", "blank", "blank_n", "ramp"])
 
     # timer resistor between dummies, next to the rows
     gnd_y = -TAP_GAP - RAIL / 2
@@ -626,13 +626,14 @@ def schmitt_half(side, devices, finger_n, finger_p):
     via(cell, link, vdd_y, 1, 2)
     channel.drop("vdd", link, vdd_y, 2)
 
-    # wire ends at the axis and beyond the outer edge
+    # wire ends at the axis, and for the ports between the capacitors and the rows
     for net in SHARED:
         channel.reach(net, 0.0)
     pins = {net: (0.0, channel.tracks[net]) for net in SHARED}
     for index, net in enumerate(spec["ports"]):
-        pins[net] = (edge + 1.0 + PICKUP * index, channel.tracks[net])
+        pins[net] = (cap_x - CAP_GAP + 1.0 + PICKUP * index, channel.tracks[net])
         channel.reach(net, pins[net][0])
+    assert pins[net][0] < rows_x - 1.0, side
     channel.draw([lower, upper])
 
     # rails and well
@@ -683,12 +684,13 @@ def draw_schmitt():
 # rx_core
 # ----------------------------------------------------------------------------
 
-BUS       = ["fire_h_n", "blank_h_n", "ramp_h", "blank_l_n", "ramp_l", "blank_h", "blank_l", "fire_l_n", "por_n"]
+BUS       = ["fire_h_n", "blank_h_n", "ramp_h", "blank_h", "por_n", "blank_l", "ramp_l", "blank_l_n", "fire_l_n"]
+BUS_PITCH = 0.80   # wider than the cells' channels to cut coupling on the long runs
 SIDES     = {"h": -1, "l": 1}
 LATCH_BUS = {"set_n": "fire_h_n", "reset_n": "fire_l_n", "por_n": "por_n"}
-GAP       = 8.0    # stretcher inner edge from the axis, room for the latch wires
 STRAP     = 1.0    # supply straps and bars
-BAND      = 3.0    # clearance between stacked parts
+BAND      = 1.5    # clearance between stacked parts
+TIMER_Y   = 35.0   # timer row base, clear of the front end's E track
 
 
 class Placed:
@@ -705,17 +707,8 @@ class Placed:
     def pin(self, net):
         return self.at(*self.block.pins[net])
 
-    @property
-    def outer(self):
-        return self.x + self.sign * self.block.left
-
-    @property
-    def bottom(self):
-        return self.y + self.block.bottom
-
-    @property
-    def top(self):
-        return self.y + self.block.top
+    def edge(self, local):
+        return self.x + self.sign * local
 
 
 def rail_to(top, x_from, x_to, y):
@@ -723,49 +716,47 @@ def rail_to(top, x_from, x_to, y):
     via(top, x_to, y, 1, 2)
 
 
+def pickup(top, bus, placed, net, name):
+    x, y = placed.pin(net)
+    via(top, x, y, 3, 4, flat=(3,))
+    bus.drop(name, x, y, 4)
+
+
 def draw_core(frontend, schmitt, stretch, latch):
     top = layout.create_cell("rx_core")
     timer = read_devices("rx_stretch")
 
-    # front end below, E on the axis
+    # front end, E on the axis
     front = Placed(top, frontend, -AXIS, 0.0)
+    front_right = front.edge(frontend.right)
 
-    # Schmitt pair over it
-    pair = Placed(top, schmitt, 0.0, front.top + BAND - schmitt.bottom)
-    e_from, e_to = front.pin("e"), pair.pin("e")
-    via(top, *e_from, 3, 4, flat=(3,))
-    via(top, *e_to, 3, 4, flat=(3,))
-    wire(top, "metal4", e_from[0], e_from[1], e_to[0], e_to[1], 0.30)
-
-    # timers at the axis, resistors left and MOS capacitors right
-    base = pair.top + BAND + TAP_GAP + RAIL
-    resistor_device = timer["XRtime"]
-    capacitor_device = timer["XCtime"]
+    # timers over the front end right of E, resistors then MOS capacitors
+    resistor_device, capacitor_device = timer["XRtime"], timer["XCtime"]
     width, length = resistor_device.um("w"), resistor_device.um("l") / 2
     pitch = width + 1.0
-    res_y = base + 1.5
+    res_y = TIMER_Y + 1.5
     cap_finger = finger(capacitor_device)
-    row = Row(top, "nmos", base, "gnd", cap_finger)
-    gnd_y = base - TAP_GAP - RAIL / 2
-    first = -1.0 - 6 * pitch
+    row = Row(top, "nmos", TIMER_Y, "gnd", cap_finger)
+    gnd_y = TIMER_Y - TAP_GAP - RAIL / 2
+    first = 2.0
     heads = {}
     for index, owner in enumerate("dhllhd"):
         x = first + index * pitch
         if owner == "d":
             dummy_resistor(top, width, length, x, res_y, gnd_y)
             continue
-        place(top, "rppd", {"w": resistor_device.values["w"], "l": f"{length:.3f}u"}, x, res_y)
+        place(top, "rppd", {"w": resistor_device.values["w"], "l": f"{length:.2f}u"}, x, res_y)
         heads.setdefault(owner, []).append(x + width / 2)
-    x = 1.0
+    x = first + 6 * pitch + 0.5
     x = row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
     for side in "hl":
         drain, gate, source, bulk = capacitor_device.nodes
         nodes = [drain, f"{gate}_{side}", source, bulk]
         x = row.add(Device(f"XCtime_{side}", nodes, capacitor_device.model, capacitor_device.values), x)
-    x = row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
+    row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
     timer_gnd = row.rail(first - 0.5, row.right + 0.6)
 
-    # series joints under the segments, the outer pair on metal2 over the inner one's metal1
+    # series joints under the segments, the outer pair on metal2 over the inner pair's metal1
     low = res_y - 0.28
     outer, inner = heads["h"], heads["l"]
     for x in outer:
@@ -773,72 +764,75 @@ def draw_core(frontend, schmitt, stretch, latch):
     wire(top, "metal2", outer[0], low, outer[1], low, PAD_SHORT)
     wire(top, "metal1", inner[0], low, inner[1], low, PAD_METAL1)
 
-    # bus between the timers and the stretchers
+    # timer ground down beside the front end
+    link = front_right + 1.5
+    rail_to(top, row.right, link, timer_gnd)
+    rail_to(top, front_right, link, front.y + frontend.gnd_y)
+    wire(top, "metal2", link, timer_gnd, link, front.y + frontend.gnd_y, STRAP)
+
+    # bus over the front end
     high = res_y + length + 0.28
-    bus = Channel(top, BUS, max(high, row.y(cap_finger + 0.25)) + 1.0)
+    bus = Channel(top, BUS, front.y + frontend.top + BAND, pitch=BUS_PITCH)
     for side in "hl":
         for net, x in zip((f"blank_{side}_n", f"ramp_{side}"), heads[side]):
             via(top, x, high, 1, 2)
             bus.drop(net, x, high, 2)
-    for side, sign in SIDES.items():
-        for net in ("fire", "blank", "blank_n"):
-            name = f"fire_{side}_n" if net == "fire" else f"blank_{side}" if net == "blank" else f"blank_{side}_n"
-            if name in schmitt.pins:
-                x, y = pair.pin(name)
-                via(top, x, y, 3, 4, flat=(3,))
-                bus.drop(name, x, y, 4)
 
-    # stretchers over the bus, ST_H's on the left and ST_L's mirrored on the right
-    stretch_y = bus.top + BAND - stretch.bottom
-    ramp_x = stretch.pins["ramp"][0]
-    stretchers = {side: Placed(top, stretch, sign * (GAP + ramp_x), stretch_y, -sign) for side, sign in SIDES.items()}
+    # stretchers beside the front end, ST_L's mirrored, wires up from their inner edges
+    last = stretch.pins["ramp"][0]
+    stretch_y = bus.tracks[BUS[0]] - BAND - TRACK - stretch.top
+    stretchers = {"h": Placed(top, stretch, front.edge(frontend.left) - 1.5 - last, stretch_y),
+                  "l": Placed(top, stretch, link + 1.5 + last, stretch_y, -1)}
     for side, placed in stretchers.items():
         names = {"fire_n": f"fire_{side}_n", "por_n": "por_n", "blank": f"blank_{side}",
                  "blank_n": f"blank_{side}_n", "ramp": f"ramp_{side}"}
         for net, name in names.items():
-            x, y = placed.pin(net)
-            via(top, x, y, 3, 4, flat=(3,))
-            bus.drop(name, x, y, 4)
+            pickup(top, bus, placed, net, name)
 
-    # latch above, its wires down between the stretchers
-    output = Placed(top, latch, GAP / 2, max(placed.top for placed in stretchers.values()) + BAND - latch.bottom)
+    # latch under ST_L's stretcher, mirrored, wires up past its outer edge
+    beside = stretchers["l"].edge(stretch.left)
+    output = Placed(top, latch, beside, stretch_y + stretch.bottom - BAND - latch.top, -1)
     for net, name in LATCH_BUS.items():
-        x, y = output.pin(net)
-        via(top, x, y, 3, 4, flat=(3,))
-        bus.drop(name, x, y, 4)
-    bus.draw([row])
+        pickup(top, bus, output, net, name)
 
-    # supply straps on both sides, bars over the latch
-    left = min(front.outer, pair.x + schmitt.left, *(stretchers["h"].pin(n)[0] for n in ("fire_n", "por_n", "blank")))
-    right = max(pair.x + schmitt.right, *(stretchers["l"].pin(n)[0] for n in ("fire_n", "por_n", "blank")))
+    # Schmitt pair over the bus, wires down from between its capacitors and rows
+    pair = Placed(top, schmitt, 0.0, bus.top + BAND + TRACK - schmitt.bottom)
+    for name in ("fire_h_n", "blank_h_n", "blank_l_n", "fire_l_n", "blank_h", "blank_l"):
+        pickup(top, bus, pair, name, name)
+    bus.draw([row])
+    e_from, e_to = front.pin("e"), pair.pin("e")
+    via(top, *e_from, 3, 4, flat=(3,))
+    via(top, *e_to, 3, 4, flat=(3,))
+    wire(top, "metal4", e_from[0], e_from[1], e_to[0], e_to[1], 0.30)
+
+    # supply straps on both sides, bars over the Schmitt pair
+    left = min(pair.edge(schmitt.left), stretchers["h"].edge(stretch.left))
+    right = max(pair.edge(schmitt.right), output.pin("out")[0])
     gnd_left, vdd_left = left - 3.0, left - 5.0
     gnd_right, vdd_right = right + 3.0, right + 5.0
-    gnd_bar, vdd_bar = output.top + 2.0, output.top + 4.0
+    gnd_bar, vdd_bar = pair.y + schmitt.top + 2.0, pair.y + schmitt.top + 4.0
     bottom = front.y + frontend.gnd_y
-    wire(top, "metal2", gnd_left, bottom, gnd_left, gnd_bar, STRAP)
-    wire(top, "metal2", vdd_left, bottom, vdd_left, vdd_bar, STRAP)
-    low_right = min(placed.y + stretch.gnd_y for placed in stretchers.values())
-    wire(top, "metal2", gnd_right, low_right, gnd_right, gnd_bar, STRAP)
-    wire(top, "metal2", vdd_right, low_right, vdd_right, vdd_bar, STRAP)
-    for x, y, width in ((gnd_left, gnd_bar, gnd_right), (vdd_left, vdd_bar, vdd_right)):
-        wire(top, "metal1", x, y, width, y, STRAP)
-        via(top, x, y, 1, 2)
-        via(top, width, y, 1, 2)
+    low_right = output.y + latch.gnd_y
+    for x, y_from, y_to in ((gnd_left, bottom, gnd_bar), (vdd_left, bottom, vdd_bar),
+                            (gnd_right, low_right, gnd_bar), (vdd_right, low_right, vdd_bar)):
+        wire(top, "metal2", x, y_from, x, y_to, STRAP)
+    for x_from, x_to, y in ((gnd_left, gnd_right, gnd_bar), (vdd_left, vdd_right, vdd_bar)):
+        wire(top, "metal1", x_from, y, x_to, y, STRAP)
+        via(top, x_from, y, 1, 2)
+        via(top, x_to, y, 1, 2)
 
     # rails out to the straps
-    rail_to(top, front.outer, gnd_left, front.y + frontend.gnd_y)
+    rail_to(top, front.edge(frontend.left), gnd_left, front.y + frontend.gnd_y)
     x, y = front.pin("vdd")
     wire(top, "metal3", x, y, vdd_left, y, 1.0)
     via(top, vdd_left, y, 2, 3, flat=(3,))
-    rail_to(top, pair.x + schmitt.left, gnd_left, pair.y + schmitt.gnd_y)
-    rail_to(top, pair.x + schmitt.vdd_x, vdd_left, pair.y + schmitt.vdd_y)
-    rail_to(top, first - 0.5, gnd_left, timer_gnd)
-    for side, placed in stretchers.items():
-        gnd, vdd = (gnd_left, vdd_left) if side == "h" else (gnd_right, vdd_right)
-        rail_to(top, placed.outer, gnd, placed.y + stretch.gnd_y)
-        rail_to(top, placed.outer, vdd, placed.y + stretch.vdd_y)
-    rail_to(top, output.outer, gnd_left, output.y + latch.gnd_y)
-    rail_to(top, output.outer, vdd_left, output.y + latch.vdd_y)
+    rail_to(top, pair.edge(schmitt.left), gnd_left, pair.y + schmitt.gnd_y)
+    rail_to(top, pair.edge(schmitt.vdd_x), vdd_left, pair.y + schmitt.vdd_y)
+    for placed, block, gnd, vdd in ((stretchers["h"], stretch, gnd_left, vdd_left),
+                                    (stretchers["l"], stretch, gnd_right, vdd_right),
+                                    (output, latch, gnd_right, vdd_right)):
+        rail_to(top, placed.edge(block.left), gnd, placed.y + block.gnd_y)
+        rail_to(top, placed.edge(block.left), vdd, placed.y + block.vdd_y)
 
     # port labels
     for net in ("coil_p", "coil_n"):

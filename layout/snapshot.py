@@ -6,7 +6,8 @@ import os
 
 import pya
 
-CELLS = ["rx_frontend", "rx_stretch", "rx_latch"]
+CELLS      = ["rx_core", "rx_frontend", "rx_schmitt", "rx_stretch", "rx_latch"]
+FIGURE     = ("rx_core", "doc/plots/rx_core_layout.png", 700)
 PROPERTIES = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 source = globals().get("gds", "build/layout/rx_core.gds")
@@ -20,13 +21,20 @@ view.set_config("grid-visible", "false")
 view.max_hier()
 layout = view.cellview(0).layout()
 
-for name in CELLS:
+
+def snapshot(name, path, width):
     cell = layout.cell(name)
     if cell is None:
-        continue
+        return
     view.select_cell(cell.cell_index(), 0)
     view.zoom_fit()
     box = cell.dbbox()
-    width = 1200
     height = max(200, int(width * box.height() / box.width()))
-    view.save_image(os.path.join(target, f"{name}.png"), width, height)
+    view.save_image(path, width, height)
+
+
+for name in CELLS:
+    snapshot(name, os.path.join(target, f"{name}.png"), 1200)
+
+# datasheet figure, kept small
+snapshot(*FIGURE)
