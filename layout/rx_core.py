@@ -631,9 +631,9 @@ def schmitt_half(side, devices, finger_n, finger_p):
         channel.reach(net, 0.0)
     pins = {net: (0.0, channel.tracks[net]) for net in SHARED}
     for index, net in enumerate(spec["ports"]):
-        pins[net] = (cap_x - CAP_GAP + 1.0 + PICKUP * index, channel.tracks[net])
+        pins[net] = (rows_x - 1.0 - PICKUP * index, channel.tracks[net])
         channel.reach(net, pins[net][0])
-    assert pins[net][0] < rows_x - 1.0, side
+    assert pins[net][0] > cap_x - CAP_GAP + 1.0, side
     channel.draw([lower, upper])
 
     # rails and well
@@ -685,7 +685,7 @@ def draw_schmitt():
 # ----------------------------------------------------------------------------
 
 BUS       = ["fire_h_n", "blank_h_n", "ramp_h", "blank_h", "por_n", "blank_l", "ramp_l", "blank_l_n", "fire_l_n"]
-BUS_PITCH = 0.80   # wider than the cells' channels to cut coupling on the long runs
+BUS_PITCH = 1.50   # wider than the cells' channels to cut coupling on the long runs
 SIDES     = {"h": -1, "l": 1}
 LATCH_BUS = {"set_n": "fire_h_n", "reset_n": "fire_l_n", "por_n": "por_n"}
 STRAP     = 1.0    # supply straps and bars
