@@ -307,8 +307,9 @@ def finish_logic(cell, lower, upper, channel, ports, right, rail_right=None, out
 class Block:
     """A drawn cell as the level above sees it: edges, rails and wire ends."""
 
-    def __init__(self, cell, left, right, gnd_y, vdd_y, pins):
+    def __init__(self, cell, left, right, gnd_y, vdd_y, pins, vdd_x=None):
         self.cell, self.left, self.right, self.gnd_y, self.vdd_y, self.pins = cell, left, right, gnd_y, vdd_y, pins
+        self.vdd_x = vdd_x
         box = cell.dbbox()
         self.bottom, self.top = box.bottom, box.top
 
@@ -633,15 +634,13 @@ def schmitt_half(side, devices, finger_n, finger_p):
     for index, net in enumerate(spec["ports"]):
         pins[net] = (rows_x - 1.0 - PICKUP * index, channel.tracks[net])
         channel.reach(net, pins[net][0])
-    assert pins[net][0] > cap_x - CAP_GAP + 1.0, side
+    assert pins[spec["ports"][-1]][0] > cap_x - CAP_GAP + 1.0, side
     channel.draw([lower, upper])
 
     # rails and well
     gnd_y = lower.rail(0.0, edge)
     box(cell, "nwell", rows_x - 0.90, upper.y(upper.finger + 0.60), rows_right + 0.30, upper.y(-TAP_GAP - RAIL - 0.30))
-    block = Block(cell, 0.0, edge, gnd_y, vdd_y, pins)
-    block.vdd_x = rows_right - 1.0
-    return block, names
+    return Block(cell, 0.0, edge, gnd_y, vdd_y, pins, vdd_x=rows_right - 1.0), names
 
 
 def draw_schmitt():
@@ -675,9 +674,7 @@ def draw_schmitt():
             label(cell, 3, x, y, net, size=0.2)
     box(cell, "metal1", -0.5, gnd_y - RAIL / 2, 0.5, gnd_y + RAIL / 2)
     label(cell, 1, 0.0, gnd_y, "gnd")
-    block = Block(cell, edges["high"], edges["low"], gnd_y, vdd_y, pins)
-    block.vdd_x = vdd_x
-    return block
+    return Block(cell, edges["high"], edges["low"], gnd_y, vdd_y, pins, vdd_x=vdd_x)
 
 
 # ----------------------------------------------------------------------------
