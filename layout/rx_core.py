@@ -40,7 +40,7 @@ PAD_METAL1 = 0.30   # square, for the 0.09 um2 metal1 area
 PAD_SHORT  = 0.26   # metal2 to metal5 pads, for the 0.144 um2 area
 PAD_LONG   = 0.56
 TRACK      = 0.26   # metal3 channel tracks, as tall as the via pads
-PITCH      = 0.50
+PITCH      = 0.80   # track pitch, wider than the rule for less coupling
 RAIL       = 0.78   # supply rails over the tap strips
 TAP_GAP    = 0.52   # active edge to the tap strip
 DEVICE_GAP = 0.80   # active to active along a row
@@ -682,7 +682,7 @@ def draw_schmitt():
 # ----------------------------------------------------------------------------
 
 BUS       = ["fire_h_n", "blank_h_n", "ramp_h", "blank_h", "por_n", "blank_l", "ramp_l", "blank_l_n", "fire_l_n"]
-BUS_PITCH = 1.50   # wider than the cells' channels to cut coupling on the long runs
+BUS_PITCH = 1.50   # the bus runs are the longest, so its tracks stand further apart
 SIDES     = {"h": -1, "l": 1}
 LATCH_BUS = {"set_n": "fire_h_n", "reset_n": "fire_l_n", "por_n": "por_n"}
 STRAP     = 1.0    # supply straps and bars
