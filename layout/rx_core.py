@@ -683,7 +683,6 @@ def draw_schmitt():
 
 BUS       = ["fire_h_n", "blank_h_n", "ramp_h", "blank_h", "por_n", "blank_l", "ramp_l", "blank_l_n", "fire_l_n"]
 BUS_PITCH = 1.50   # the bus runs are the longest, so its tracks stand further apart
-SIDES     = {"h": -1, "l": 1}
 LATCH_BUS = {"set_n": "fire_h_n", "reset_n": "fire_l_n", "por_n": "por_n"}
 STRAP     = 1.0    # supply straps and bars
 BAND      = 1.5    # clearance between stacked parts
@@ -727,7 +726,7 @@ def draw_core(frontend, schmitt, stretch, latch):
     front = Placed(top, frontend, -AXIS, 0.0)
     front_right = front.edge(frontend.right)
 
-    # timers over the front end right of E, resistors then MOS capacitors
+    # both timers right of E, segments H L L H and capacitors H L, dummies at the ends
     resistor_device, capacitor_device = timer["XRtime"], timer["XCtime"]
     width, length = resistor_device.um("w"), resistor_device.um("l") / 2
     pitch = width + 1.0
