@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIG  := signoff/altispan.toml
 STIMULI := build/stim/.done
 
-.PHONY: all stimuli test prbs7 signoff counter-codes crossed clean
+.PHONY: all stimuli test prbs7 signoff counter-codes crossed layout clean
 
-all: stimuli
+all: stimuli layout
 
 # bench stimuli
 stimuli: $(STIMULI)
@@ -49,6 +50,10 @@ crossed: stimuli
 		signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) --samples 0 \
 			| tee build/records/crossed_$$bench.txt; \
 	done
+
+# receiver core GDS, drawn from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/rx_core.py build/layout/rx_core.gds
 
 clean:
 	rm -rf build
