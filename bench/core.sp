@@ -44,7 +44,7 @@ let data_in = v(ref)
 let data_out = v(out)
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata channel.dat data_in data_out
 rusage time
 .endc

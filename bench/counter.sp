@@ -124,7 +124,7 @@ print tx_pj_per_edge
 
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata channel.dat data_in data_out coil
 rusage time
 .endc
