@@ -16,17 +16,19 @@ Vpor        por_n   0       PWL(0 0 60n 0 60.1n {vdd})
 * ============================================================================
 * Threshold core
 * ============================================================================
-* E is driven from its own V_mid through a low resistance, in a slow ramp up
-* and then down, each from rest. A copy of R_hp driven at 2 V_mid - E returns
-* the ramp's current through R_hp, which would otherwise lift V_mid.
+* E is driven from its own V_mid through a low resistance, in a ramp up and
+* then down, each from rest. The ramps take 10 ns, short against the 35 ns
+* gate coupling of the Schmitts and long against their firing delay. A copy
+* of R_hp driven at 2 V_mid - E returns the ramp's current through R_hp,
+* which would otherwise lift V_mid.
 
 Xthreshold  0 0 por_n out_threshold vdd 0     rx_core
 Cthreshold  out_threshold 0  20f
-Bramp       ramp    0       V = v(xthreshold.mid) + v(offset)
-Voffset     offset  0       PWL(0 0 150n 0 190n 0.13 192n 0 200n 0 240n -0.13 242n 0)
+Bramp       ramp    0       V = v(xthreshold.xfrontend.mid) + v(offset)
+Voffset     offset  0       PWL(0 0 240n 0 250n 0.16 252n 0 270n 0 280n -0.16 282n 0)
 Rramp       ramp    xthreshold.e  100
-Breturn     return  0       V = 2 * v(xthreshold.mid) - v(xthreshold.e)
-XRreturn    return  xthreshold.mid  0  rppd  w=0.5u  l=25u
+Breturn     return  0       V = 2 * v(xthreshold.xfrontend.mid) - v(xthreshold.e)
+XRreturn    return  xthreshold.xfrontend.mid  0  rppd  w=0.5u  l=25u
 
 * ============================================================================
 * Lobe core
@@ -57,7 +59,7 @@ Vhigh       shape_high 0  PWL(
 + 2.000n -0.004  2.025n -0.004  2.050n -0.003  2.075n -0.003  2.100n -0.002  2.125n -0.002  2.150n -0.002  2.175n -0.001
 + 2.200n -0.001  2.225n -0.001  2.250n -0.001  2.275n -0.001  2.300n -0.001  2.325n -0.000  2.350n -0.000  2.375n -0.000
 + 2.400n -0.000
-+ ) td=200n
++ ) td=250n
 Vlow        shape_low  0  PWL(
 + 0.000n -0.000  0.025n -0.000  0.050n -0.001  0.075n -0.003  0.100n -0.005  0.125n -0.010  0.150n -0.016  0.175n -0.022
 + 0.200n -0.023  0.225n -0.015  0.250n +0.006  0.275n +0.044  0.300n +0.096  0.325n +0.155  0.350n +0.222  0.375n +0.292
@@ -72,53 +74,53 @@ Vlow        shape_low  0  PWL(
 + 2.000n -0.004  2.025n -0.004  2.050n -0.003  2.075n -0.003  2.100n -0.002  2.125n -0.002  2.150n -0.002  2.175n -0.001
 + 2.200n -0.001  2.225n -0.001  2.250n -0.001  2.275n -0.001  2.300n -0.001  2.325n -0.000  2.350n -0.000  2.375n -0.000
 + 2.400n -0.000
-+ ) td=225n
++ ) td=275n
 
 .control
-save v(xthreshold.e) v(xthreshold.mid) v(xthreshold.fire_h_n) v(xthreshold.fire_l_n)
-+    v(xlobe.e) v(xlobe.mid) v(xlobe.fire_h_n) v(xlobe.fire_l_n) i(vsupply) v(vdd)
+save v(xthreshold.e) v(xthreshold.xfrontend.mid) v(xthreshold.blank_h_n) v(xthreshold.blank_l_n)
++    v(xlobe.e) v(xlobe.xfrontend.mid) v(xlobe.fire_h_n) v(xlobe.fire_l_n) i(vsupply) v(vdd)
 +    v(xlobe.blank_h_n) v(xlobe.blank_l_n)
-tran 0.5n 250n 0 0.5n
+tran 0.5n 300n 0 0.5n
 
-* thresholds from rest
-meas tran supply_level find v(vdd) at=149n
+* thresholds from rest, taken as the stretcher starts
+meas tran supply_level find v(vdd) at=239n
 let half = supply_level / 2
-meas tran t_trip_high when v(xthreshold.fire_h_n)=half fall=1 from=150n
-meas tran t_trip_low  when v(xthreshold.fire_l_n)=half fall=1 from=200n
+meas tran t_trip_high when v(xthreshold.blank_h_n)=half fall=1 from=240n
+meas tran t_trip_low  when v(xthreshold.blank_l_n)=half fall=1 from=270n
 meas tran e_trip_high find v(xthreshold.e)   at=t_trip_high
 meas tran e_trip_low  find v(xthreshold.e)   at=t_trip_low
-meas tran mid_high    find v(xthreshold.mid) at=t_trip_high
-meas tran mid_low     find v(xthreshold.mid) at=t_trip_low
+meas tran mid_high    find v(xthreshold.xfrontend.mid) at=t_trip_high
+meas tran mid_low     find v(xthreshold.xfrontend.mid) at=t_trip_low
 let vt_high_mv = 1000 * (e_trip_high - mid_high)
 let vt_low_mv  = 1000 * (mid_low - e_trip_low)
 let vt_diff_mv = vt_high_mv - vt_low_mv
 print vt_high_mv vt_low_mv vt_diff_mv
 
 * rest current, both cores at rest
-meas tran supply_rest avg i(vsupply) from=130n to=145n
+meas tran supply_rest avg i(vsupply) from=225n to=238n
 let rest_ua = -1e6 * supply_rest / 2
 print rest_ua
 
 * firing delay on the slow_cold lobe
-let lobe_e = v(xlobe.e) - v(xlobe.mid)
-meas tran lobe_high_peak max lobe_e from=200n to=203n
-meas tran lobe_low_peak  min lobe_e from=225n to=228n
+let lobe_e = v(xlobe.e) - v(xlobe.xfrontend.mid)
+meas tran lobe_high_peak max lobe_e from=250n to=253n
+meas tran lobe_low_peak  min lobe_e from=275n to=278n
 let lobe_mv = 1000 * (lobe_high_peak - lobe_low_peak) / 2
 print lobe_mv
 let level_high = vt_high_mv / 1000
 let level_low  = -vt_low_mv / 1000
-meas tran t_cross_high when lobe_e=$&level_high rise=1 from=200n
-meas tran t_fire_high  when v(xlobe.fire_h_n)=half fall=1 from=200n
-meas tran t_cross_low  when lobe_e=$&level_low fall=1 from=225n
-meas tran t_fire_low   when v(xlobe.fire_l_n)=half fall=1 from=225n
+meas tran t_cross_high when lobe_e=$&level_high rise=1 from=250n
+meas tran t_fire_high  when v(xlobe.fire_h_n)=half fall=1 from=250n
+meas tran t_cross_low  when lobe_e=$&level_low fall=1 from=275n
+meas tran t_fire_low   when v(xlobe.fire_l_n)=half fall=1 from=275n
 let delay_high_ns = 1e9 * (t_fire_high - t_cross_high)
 let delay_low_ns  = 1e9 * (t_fire_low - t_cross_low)
 print delay_high_ns delay_low_ns
 
 * blanking width, blank_n below half the supply
-meas tran t_blank_high_on  when v(xlobe.blank_h_n)=half fall=1 from=200n
+meas tran t_blank_high_on  when v(xlobe.blank_h_n)=half fall=1 from=250n
 meas tran t_blank_high_off when v(xlobe.blank_h_n)=half rise=1 from=t_blank_high_on
-meas tran t_blank_low_on   when v(xlobe.blank_l_n)=half fall=1 from=225n
+meas tran t_blank_low_on   when v(xlobe.blank_l_n)=half fall=1 from=275n
 meas tran t_blank_low_off  when v(xlobe.blank_l_n)=half rise=1 from=t_blank_low_on
 let blank_high_ns = 1e9 * (t_blank_high_off - t_blank_high_on)
 let blank_low_ns  = 1e9 * (t_blank_low_off - t_blank_low_on)

@@ -5,10 +5,10 @@
 .subckt rx_core coil_p coil_n por_n out vdd gnd
 
 * high-pass front end
-Xfrontend   coil_p coil_n e mid vdd gnd                            rx_frontend
+Xfrontend   coil_p coil_n e vdd gnd                                rx_frontend
 
 * Schmitt pair
-Xschmitt    e mid blank_h blank_h_n blank_l blank_l_n fire_h_n fire_l_n vdd gnd
+Xschmitt    e blank_h blank_h_n blank_l blank_l_n fire_h_n fire_l_n vdd gnd
 +           rx_schmitt
 
 * pulse stretchers

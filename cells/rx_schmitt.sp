@@ -2,81 +2,75 @@
 * rx_schmitt.sp    Schmitt pair ST_H and ST_L with hold devices
 * ----------------------------------------------------------------------------
 
-.subckt rx_schmitt e mid blank_h blank_h_n blank_l blank_l_n fire_h_n fire_l_n vdd gnd
+.subckt rx_schmitt e blank_h blank_h_n blank_l blank_l_n fire_h_n fire_l_n vdd gnd
 
 * ============================================================================
-* Reference ladder
-* ============================================================================
-* V_mid sits at 0.64 VDD so that the input pairs keep their tail in
-* saturation at slow_cold. V_t is 0.088 VDD on both sides. Each tap is
-* split between vdd and gnd in its own ratio, so the taps start at their
-* levels while the supply ramps and the ladder only holds them.
-
-XRtop    vdd      high     gnd   rppd      w=0.5u  l=61u   ; 32 kOhm
-XRup     high     mid      gnd   rppd      w=0.5u  l=20u   ; 10.6 kOhm, sets V_t
-XRdown   mid      low      gnd   rppd      w=0.5u  l=20u   ; 10.6 kOhm, sets V_t
-XRbot    low      gnd      gnd   rppd      w=0.5u  l=127u  ; 66 kOhm
-XChigh_up   vdd   high     cap_cmim  w=17u   l=17u   ; 0.43 pF
-XChigh_down high  gnd      cap_cmim  w=10.6u l=10.6u ; 0.17 pF
-XCmid_up    vdd   mid      cap_cmim  w=24.5u l=24.5u ; 0.9 pF
-XCmid_down  mid   gnd      cap_cmim  w=6u    l=6u    ; 0.06 pF, plus 0.45 pF at E through R_hp
-XClow_up    vdd   low      cap_cmim  w=15u   l=15u   ; 0.34 pF
-XClow_down  low   gnd      cap_cmim  w=13.3u l=13.3u ; 0.26 pF
-
-* ============================================================================
-* Tail bias
+* Bias
 * ============================================================================
 * A resistor into a diode, with no loop, so no start-up circuit is needed.
 
 XRbias   vdd      nbias    gnd   rppd      w=0.5u  l=162u  ; 84 kOhm, 10 uA at typical
 XMbias   nbias    nbias    gnd   gnd  sg13_lv_nmos w=1u    l=0.5u  ng=1
-XCbias   nbias    gnd            cap_cmim  w=8u    l=8u    ; quiet tail gates
+XMpref   pbias    nbias    gnd   gnd  sg13_lv_nmos w=1u    l=0.5u  ng=1
+XMpbias  pbias    pbias    vdd   vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+XCnbias  nbias    gnd            cap_cmim  w=6u    l=6u
+XCpbias  vdd      pbias          cap_cmim  w=6u    l=6u
 
 * ============================================================================
-* ST_H, fires on E above high
+* ST_H, fires on E above V_mid + V_t
 * ============================================================================
+* The input device rests just below its trip current. Its gate is coupled
+* from E and biased at 0.85 of the gate voltage that a matched replica
+* needs for the load current, so V_t follows the NMOS threshold and
+* tracks V_mid through the coupling.
 
-* input pair
-XMH1     ah       e        th    gnd  sg13_lv_nmos w=2u    l=0.4u  ng=1  ; long L for a lower Vth at slow_cold
-XMH2     bh       high     th    gnd  sg13_lv_nmos w=2u    l=0.4u  ng=1
-XMHt     th       nbias    gnd   gnd  sg13_lv_nmos w=5u    l=0.5u  ng=2  ; 5 x bias
-XMH3     ah       bh       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMH4     bh       bh       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+* replica and gate bias
+XMHr     rh       rh       gnd   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; same as XMH1
+XMHrs    rh       pbias    vdd   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2  ; 20 uA at typical
+XRHa     rh       gbh      gnd   rppd      w=0.5u  l=114u  ; 59 kOhm, sets V_t
+XRHb     gbh      gnd      gnd   rppd      w=0.5u  l=655u  ; 341 kOhm, draws a twentieth of the replica current
+XCHb     gbh      gnd            cap_cmim  w=12u   l=12u   ; 0.2 pF, holds the bias against kickback
+XRHg     gbh      gh       gnd   rppd      w=0.5u  l=288u  ; 150 kOhm, 35 ns with XCHc
+XCHc     e        gh             cap_cmim  w=11.5u l=11.5u ; 200 fF, passes 0.8 of E
 
-* output stage
-XMH5     fh       ah       vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMH6     fh       nbias    gnd   gnd  sg13_lv_nmos w=1u    l=0.5u  ng=1  ; a fifth of the tail
-XMH8     fire_h_n fh       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; stretcher, latch and wire
-XMH9     fire_h_n fh       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
+* input, load and hold
+XMH1     dh       gh       sh1   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMH2     sh1      blank_h_n sh2  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4  ; 2 x XMH1, small drop when firing
+XMH3     sh2      blank_l_n gnd  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4
+XMH4     dh       pbias    vdd   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2  ; trip current, same as the replica
+XMH5     dh       blank_h_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; clears
+XMH6     dh       blank_l_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; holds against the counter lobe
 
-* hold
-XMH10    ah       blank_h_n vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; clears, beats the whole tail current
-XMH11    ah       blank_l_n vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; holds against the counter lobe
-XMH16    fh       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; XMH6 alone empties fh too slowly
-XMH17    fh       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* output
+XMH7     fh       dh       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMH8     fh       dh       gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMH9     fire_h_n fh       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; stretcher, latch and wire
+XMH10    fire_h_n fh       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
 
 * ============================================================================
-* ST_L, fires on E below low
+* ST_L, fires on E below V_mid - V_t
 * ============================================================================
-* The same circuit with its inputs exchanged.
+* The complement of ST_H, a PMOS input biased from a PMOS replica.
 
-* input pair
-XML1     al       low      tl    gnd  sg13_lv_nmos w=2u    l=0.4u  ng=1
-XML2     bl       e        tl    gnd  sg13_lv_nmos w=2u    l=0.4u  ng=1
-XMLt     tl       nbias    gnd   gnd  sg13_lv_nmos w=5u    l=0.5u  ng=2
-XML3     al       bl       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XML4     bl       bl       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+* replica and gate bias
+XMLr     rl       rl       vdd   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4  ; same as XML1
+XMLrs    rl       nbias    gnd   gnd  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XRLa     gbl      rl       gnd   rppd      w=0.5u  l=108u  ; 56 kOhm, sets V_t
+XRLb     vdd      gbl      gnd   rppd      w=0.5u  l=662u  ; 344 kOhm
+XCLb     vdd      gbl            cap_cmim  w=12u   l=12u
+XRLg     gbl      gl       gnd   rppd      w=0.5u  l=288u
+XCLc     e        gl             cap_cmim  w=11.5u l=11.5u
 
-* output stage
-XML5     fl       al       vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XML6     fl       nbias    gnd   gnd  sg13_lv_nmos w=1u    l=0.5u  ng=1
-XML8     fire_l_n fl       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2
-XML9     fire_l_n fl       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
+* input, load and hold
+XML1     dl       gl       sl1   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XML2     sl1      blank_h  sl2   vdd  sg13_lv_pmos w=16u   l=0.13u ng=8
+XML3     sl2      blank_l  vdd   vdd  sg13_lv_pmos w=16u   l=0.13u ng=8
+XML4     dl       nbias    gnd   gnd  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XML5     dl       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XML6     dl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-* hold
-XML10    al       blank_l_n vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XML11    al       blank_h_n vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XML16    fl       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XML17    fl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* output
+XML9     fire_l_n dl       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2
+XML10    fire_l_n dl       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
 
 .ends rx_schmitt

@@ -40,7 +40,7 @@ XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=2u    l=0.13u ng=2  ; 15 f
 * so done stays high until the hold loop has let go.
 XMfill     ramp    state   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; refills the timer within 0.3 ns
 XRtime     blank_n ramp    gnd    rppd w=1u    l=21u  ; 5.5 kOhm, W_b 1.2 ns at typical
-XCtime     ramp    gnd     cap_cmim w=10u  l=10u  ; 152 fF, large against the detector gate
+XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=11.5u l=1u ng=2  ; MOS cap test
 
 * threshold detector
 * The first inverter is skewed low so that its trip point rises at slow_cold,
