@@ -7,10 +7,40 @@ schmitt bench: thresholds, rest current and firing delay of the Schmitt pair
 .include ../cells/rx_schmitt.sp
 .include ../cells/rx_stretch.sp
 .include ../cells/rx_latch.sp
-.include ../cells/rx_core.sp
 .include coil_pair.sp
 
+* ============================================================================
+* Receiver core with the Schmitt pair on its own supply
+* ============================================================================
+* The same blocks, nets and wire loads as rx_core, so the Schmitt pair sees
+* its real stretchers and latch.
+
+.subckt schmitt_core coil_p coil_n por_n out vdd vdd_schmitt gnd
+
+Xfrontend   coil_p coil_n e vdd gnd                                rx_frontend
+Xschmitt    e blank_h blank_h_n blank_l blank_l_n fire_h_n fire_l_n vdd_schmitt gnd
++           rx_schmitt
+Xstretch_h  fire_h_n por_n blank_h blank_h_n vdd gnd               rx_stretch
+Xstretch_l  fire_l_n por_n blank_l blank_l_n vdd gnd               rx_stretch
+Xlatch      fire_h_n fire_l_n por_n out vdd gnd                    rx_latch
+
+Cw_e        e          gnd  8f
+Cw_fire_h   fire_h_n   gnd  4f
+Cw_fire_l   fire_l_n   gnd  4f
+Cw_blank_h  blank_h    gnd  6f
+Cw_blank_hn blank_h_n  gnd  6f
+Cw_blank_l  blank_l    gnd  6f
+Cw_blank_ln blank_l_n  gnd  6f
+Cw_por      por_n      gnd  4f
+
+.ends schmitt_core
+
+* ============================================================================
+* Supplies
+* ============================================================================
+
 Vsupply     vdd     0       PWL(0 0 10n {vdd})
+Vschmitt    vdd_schmitt 0   PWL(0 0 10n {vdd})
 Vpor        por_n   0       PWL(0 0 60n 0 60.1n {vdd})
 
 * ============================================================================
@@ -22,7 +52,7 @@ Vpor        por_n   0       PWL(0 0 60n 0 60.1n {vdd})
 * of R_hp driven at 2 V_mid - E returns the ramp's current through R_hp,
 * which would otherwise lift V_mid.
 
-Xthreshold  0 0 por_n out_threshold vdd 0     rx_core
+Xthreshold  0 0 por_n out_threshold vdd vdd_schmitt 0   schmitt_core
 Cthreshold  out_threshold 0  20f
 Bramp       ramp    0       V = v(xthreshold.xfrontend.mid) + v(offset)
 Voffset     offset  0       PWL(0 0 240n 0 250n 0.16 252n 0 270n 0 280n -0.16 282n 0)
@@ -40,7 +70,7 @@ XRreturn    return  xthreshold.xfrontend.mid  0  rppd  w=0.5u  l=25u
 
 .param lobe_gain = {0.1855 * 0.2 / coupling}
 
-Xlobe       lobe_p lobe_n por_n out_lobe vdd 0    rx_core
+Xlobe       lobe_p lobe_n por_n out_lobe vdd vdd_schmitt 0  schmitt_core
 Clobe       out_lobe 0  20f
 Xcoil       t1 0 lobe_p lobe_n                    coil_pair
 Ghigh       0  t1  shape_high 0  {lobe_gain}
@@ -78,7 +108,7 @@ Vlow        shape_low  0  PWL(
 
 .control
 save v(xthreshold.e) v(xthreshold.xfrontend.mid) v(xthreshold.blank_h_n) v(xthreshold.blank_l_n)
-+    v(xlobe.e) v(xlobe.xfrontend.mid) v(xlobe.fire_h_n) v(xlobe.fire_l_n) i(vsupply) v(vdd)
++    v(xlobe.e) v(xlobe.xfrontend.mid) v(xlobe.fire_h_n) v(xlobe.fire_l_n) i(vschmitt) v(vdd)
 +    v(xlobe.blank_h_n) v(xlobe.blank_l_n)
 tran 0.5n 300n 0 0.5n
 
@@ -96,8 +126,8 @@ let vt_low_mv  = 1000 * (mid_low - e_trip_low)
 let vt_diff_mv = vt_high_mv - vt_low_mv
 print vt_high_mv vt_low_mv vt_diff_mv
 
-* rest current, both cores at rest
-meas tran supply_rest avg i(vsupply) from=225n to=238n
+* rest current of one Schmitt pair, both cores at rest
+meas tran supply_rest avg i(vschmitt) from=225n to=238n
 let rest_ua = -1e6 * supply_rest / 2
 print rest_ua
 

@@ -20,23 +20,23 @@ XCpbias  vdd      pbias          cap_cmim  w=6u    l=6u
 * ST_H, fires on E above V_mid + V_t
 * ============================================================================
 * The input device rests just below its trip current. Its gate is coupled
-* from E and biased at 0.85 of the gate voltage that a matched replica
+* from E and biased at 0.88 of the gate voltage that a matched replica
 * needs for the load current, so V_t follows the NMOS threshold and
 * tracks V_mid through the coupling.
 
 * replica and gate bias
 XMHr     rh       rh       gnd   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; same as XMH1
 XMHrs    rh       pbias    vdd   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2  ; 20 uA at typical
-XRHa     rh       gbh      gnd   rppd      w=0.5u  l=114u  ; 59 kOhm, sets V_t
-XRHb     gbh      gnd      gnd   rppd      w=0.5u  l=655u  ; 341 kOhm, draws a twentieth of the replica current
+XRHa     rh       gbh      gnd   rppd      w=0.5u  l=88.5u ; 46 kOhm, sets V_t
+XRHb     gbh      gnd      gnd   rppd      w=0.5u  l=681u  ; 354 kOhm, draws a twentieth of the replica current
 XCHb     gbh      gnd            cap_cmim  w=12u   l=12u   ; 0.2 pF, holds the bias against kickback
 XRHg     gbh      gh       gnd   rppd      w=0.5u  l=288u  ; 150 kOhm, 35 ns with XCHc
 XCHc     e        gh             cap_cmim  w=11.5u l=11.5u ; 200 fF, passes 0.8 of E
 
 * input, load and hold
 XMH1     dh       gh       sh1   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2
-XMH2     sh1      blank_h_n sh2  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4  ; 2 x XMH1, small drop when firing
-XMH3     sh2      blank_l_n gnd  gnd  sg13_lv_nmos w=8u    l=0.13u ng=4
+XMH2     sh1      blank_h_n sh2  gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; small drop when firing
+XMH3     sh2      blank_l_n gnd  gnd  sg13_lv_nmos w=4u    l=0.13u ng=2
 XMH4     dh       pbias    vdd   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2  ; trip current, same as the replica
 XMH5     dh       blank_h_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; clears
 XMH6     dh       blank_l_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; holds against the counter lobe
@@ -55,16 +55,16 @@ XMH10    fire_h_n fh       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
 * replica and gate bias
 XMLr     rl       rl       vdd   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4  ; same as XML1
 XMLrs    rl       nbias    gnd   gnd  sg13_lv_nmos w=2u    l=0.5u  ng=1
-XRLa     gbl      rl       gnd   rppd      w=0.5u  l=108u  ; 56 kOhm, sets V_t
-XRLb     vdd      gbl      gnd   rppd      w=0.5u  l=662u  ; 344 kOhm
+XRLa     gbl      rl       gnd   rppd      w=0.5u  l=92u   ; 48 kOhm, sets V_t
+XRLb     vdd      gbl      gnd   rppd      w=0.5u  l=677u  ; 352 kOhm
 XCLb     vdd      gbl            cap_cmim  w=12u   l=12u
 XRLg     gbl      gl       gnd   rppd      w=0.5u  l=288u
 XCLc     e        gl             cap_cmim  w=11.5u l=11.5u
 
 * input, load and hold
 XML1     dl       gl       sl1   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
-XML2     sl1      blank_h  sl2   vdd  sg13_lv_pmos w=16u   l=0.13u ng=8
-XML3     sl2      blank_l  vdd   vdd  sg13_lv_pmos w=16u   l=0.13u ng=8
+XML2     sl1      blank_h  sl2   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XML3     sl2      blank_l  vdd   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
 XML4     dl       nbias    gnd   gnd  sg13_lv_nmos w=2u    l=0.5u  ng=1
 XML5     dl       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XML6     dl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1

@@ -27,12 +27,12 @@ XMout_pf   blank   fire_n  vdd    vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  ; onse
 XMout_pp   blank   por_n   vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; reset level only
 XMout_pr   blank   run_n   out_p  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; holds blank
 XMout_pd   out_p   done    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; same as stack partner
-XMout_nd   blank   done    out_1  gnd  sg13_lv_nmos w=2u    l=0.13u ng=2  ; end edge, 3-stack
+XMout_nd   blank   done    out_1  gnd  sg13_lv_nmos w=4u    l=0.13u ng=4  ; end edge, 3-stack
 XMout_nr   blank   run_n   out_1  gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; static level only
-XMout_nf   out_1   fire_n  out_2  gnd  sg13_lv_nmos w=2u    l=0.13u ng=2  ; same as XMout_nd
-XMout_np   out_2   por_n   gnd    gnd  sg13_lv_nmos w=2u    l=0.13u ng=2  ; same as XMout_nd
-XMinv_p    blank_n blank   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; 15 fF load
-XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=2u    l=0.13u ng=2  ; 15 fF load
+XMout_nf   out_1   fire_n  out_2  gnd  sg13_lv_nmos w=4u    l=0.13u ng=4  ; same as XMout_nd
+XMout_np   out_2   por_n   gnd    gnd  sg13_lv_nmos w=4u    l=0.13u ng=4  ; same as XMout_nd
+XMinv_p    blank_n blank   vdd    vdd  sg13_lv_pmos w=5u    l=0.13u ng=2  ; holds and wire
+XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; holds and wire
 
 * RC timer
 * Ctime is kept charged at rest and runs down through Rtime into blank_n, so
@@ -40,7 +40,7 @@ XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=2u    l=0.13u ng=2  ; 15 f
 * so done stays high until the hold loop has let go.
 XMfill     ramp    state   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; refills the timer within 0.3 ns
 XRtime     blank_n ramp    gnd    rppd w=1u    l=21u  ; 5.5 kOhm, W_b 1.2 ns at typical
-XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=11.5u l=1u ng=2  ; MOS cap test
+XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=13.2u l=1u ng=2  ; MOS cap test
 
 * threshold detector
 * The first inverter is skewed low so that its trip point rises at slow_cold,
@@ -48,10 +48,10 @@ XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=11.5u l=1u ng=2  ; MOS cap
 * point are below threshold. XMkick makes the crossing regenerative.
 XMdet_p    ramp_n  ramp    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; trip point 0.42 to 0.46 vdd
 XMdet_n    ramp_n  ramp    gnd    gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; trip point 0.42 to 0.46 vdd
-XMdone_np  done_n  ramp_n  vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; low trip point, light load
-XMdone_nn  done_n  ramp_n  gnd    gnd  sg13_lv_nmos w=1u    l=0.13u ng=1  ; low trip point, light load
+XMdone_np  done_n  ramp_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; low trip point
+XMdone_nn  done_n  ramp_n  gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; low trip point
 XMkick     ramp_n  done_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; regenerates ramp_n, loses to XMdet_n
-XMdone_p   done    done_n  vdd    vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1  ; drives the end of blank
-XMdone_n   done    done_n  gnd    gnd  sg13_lv_nmos w=1u    l=0.13u ng=1  ; drives the end of blank
+XMdone_p   done    done_n  vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; drives the end of blank
+XMdone_n   done    done_n  gnd    gnd  sg13_lv_nmos w=2u    l=0.13u ng=1  ; drives the end of blank
 
 .ends rx_stretch
