@@ -38,16 +38,20 @@ XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; hold
 * Ctime is kept charged at rest and runs down through Rtime into blank_n, so
 * the timer draws no current at rest. It refills only once state has fallen,
 * so done stays high until the hold loop has let go.
+* Ctime is the gate of an NMOS and not a cap_cmim, whose wcs and bcs values
+* would spread W_b by 1.5 together with rppd. The gate capacitance moves the
+* other way with the oxide, and it falls away once ramp is below the NMOS
+* threshold, so W_b ends sooner at slow_cold.
 XMfill     ramp    state   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; refills the timer within 0.3 ns
-XRtime     blank_n ramp    gnd    rppd w=1u    l=21u  ; 5.5 kOhm, W_b 1.2 ns at typical
-XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=13.2u l=1u ng=2  ; MOS cap test
+XRtime     blank_n ramp    gnd    rppd w=1u    l=21u  ; 5.5 kOhm, W_b 1.22 ns at typical
+XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=13.2u l=1u ng=2  ; about 200 fF above threshold
 
 * threshold detector
 * The first inverter is skewed low so that its trip point rises at slow_cold,
 * which offsets part of its own lag there, where both devices at the trip
 * point are below threshold. XMkick makes the crossing regenerative.
-XMdet_p    ramp_n  ramp    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; trip point 0.42 to 0.46 vdd
-XMdet_n    ramp_n  ramp    gnd    gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; trip point 0.42 to 0.46 vdd
+XMdet_p    ramp_n  ramp    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; trip point 0.3 to 0.37 vdd
+XMdet_n    ramp_n  ramp    gnd    gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; trip point 0.3 to 0.37 vdd
 XMdone_np  done_n  ramp_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; low trip point
 XMdone_nn  done_n  ramp_n  gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; low trip point
 XMkick     ramp_n  done_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; regenerates ramp_n, loses to XMdet_n
