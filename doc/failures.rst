@@ -200,3 +200,49 @@ into its drain as it turns off. The freewheel resistance was cut to 6.5 Ohm
 of rppd (12 Ohm with its switch), which brought the opposite current to
 14 % at tt (counter bench, commit 460e85c). This departs from the plan's 25
 to 30 Ohm and is still above the 10 % row.
+
+1.18 Differential Schmitt inputs without headroom at slow_cold
+--------------------------------------------------------------
+
+The first replacement for the inverter Schmitts was a pair of NMOS
+differential comparators on a reference ladder around V_mid. At slow_cold
+ST_L's tail node sat at 63 mV, so it never fired. With V_mid raised to
+0.64 VDD it fired, but t_d was still 0.45 ns at slow_cold, because the
+comparator output rests near VDD and slews about 0.5 V on the tail current
+alone. Each Schmitt is now one input transistor held just below its trip
+current by a replica that carries the load current, with E coupled to its
+gate through 200 fF of cap_cmim (NMOS input for ST_H, PMOS for ST_L). The
+input current then grows with the overdrive well past the load current, so
+the Schmitt fires fully at slow_cold. Block runs of the Schmitt bench at
+commit d0d367f of the receiver's working branch.
+
+1.19 Schmitt left fired by a weak output sink
+---------------------------------------------
+
+In the replica-biased Schmitt, ST_H's output was discharged only by a
+5 uA sink, so at slow_cold its firing and the blanking it started lasted
+3 ns, and the next edge was lost. Clear devices driven by both blanking
+pulses now pull each output back to rest. A stretcher also started on a
+partial dip of fire_n near threshold on a slow ramp at the fast corner,
+so the Schmitt bench takes the threshold at the onset of blank_n.
+
+1.20 Blanking width spread of the rppd and cap_cmim timer
+---------------------------------------------------------
+
+With an rppd and cap_cmim timer the blanking width ran from 0.93 ns at
+fast to 1.63 ns at slow, a spread of 1.75, because both passives move the
+same way at wcs and bcs. The timer capacitor is now the gate of an NMOS,
+whose capacitance moves the other way with the oxide and falls away once
+the ramp is below the NMOS threshold, and the end path was sized up. The
+schematic gives 1.08 ns at fast to 1.54 ns at slow_cold (Schmitt bench,
+commit d0d367f), still a spread of 1.43 against 1.35.
+
+1.21 Blanking lengthened by the core's wiring
+---------------------------------------------
+
+The C-only extraction of the drawn core makes W_b 18 to 23 % longer than
+the schematic (delay bench at commit 5e02b5a: 1.43 against 1.21 ns at tt,
+1.76 against 1.44 ns at slow), mostly on the detector chain of the
+stretcher (ramp_n, done_n, done and blank). At slow the blanking of ST_H
+then outlasts the falling lobe 2 ns later, so ST_L does not fire, and the
+core bench gives 3 errors at slow and slow_cold.
