@@ -42,7 +42,7 @@ counter-codes: stimuli
 # each block's shortest bench at the crossed corners (outside CI)
 CROSSED         := signoff/crossed/altispan_crossed.toml
 CROSSED_CORNERS := fast_hot_low,fast_wcs,slow_bcs,slow_cold_bcs
-CROSSED_BENCHES := counter delay por
+CROSSED_BENCHES := counter delay schmitt core por
 
 crossed: stimuli
 	mkdir -p build/records
