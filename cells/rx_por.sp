@@ -6,9 +6,9 @@
 
 * supply level
 * ok rises once VDD exceeds the PMOS diode drop plus the NMOS threshold,
-* 0.8 to 1.0 V over the corners. Below that the receiver can come up fired,
+* 0.6 to 0.9 V over the corners. Below that the receiver can come up fired,
 * so the timer only starts from there.
-XMlev_p    sense   sense   vdd    vdd  sg13_lv_pmos w=0.5u  l=4u    ng=1  ; long diode, strong inversion at 1 uA
+XMlev_p    sense   sense   vdd    vdd  sg13_lv_pmos w=1u    l=3u    ng=1  ; long diode, strong inversion at 1 uA
 XRlev      sense   gnd     gnd    rhigh w=0.5u l=300u                      ; 0.8 MOhm, about 1 uA
 XMlev_n    low     sense   gnd    gnd  sg13_lv_nmos w=1u    l=1u    ng=1  ; detector
 XMlev_ld   low     gnd     vdd    vdd  sg13_lv_pmos w=0.5u  l=10u   ng=1  ; weak load, about 1 uA
