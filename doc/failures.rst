@@ -246,3 +246,23 @@ the schematic (delay bench at commit 5e02b5a: 1.43 against 1.21 ns at tt,
 stretcher (ramp_n, done_n, done and blank). At slow the blanking of ST_H
 then outlasts the falling lobe 2 ns later, so ST_L does not fire, and the
 core bench gives 3 errors at slow and slow_cold.
+
+1.22 Reverse window at the gate against predriver energy
+--------------------------------------------------------
+
+With the reverse window formed before a four-stage taper onto the 7 pF P
+gates, a 0.18 to 0.21 ns window arrived as 0.16 to 0.30 ns at the gate,
+and at slow a 0.25 ns window did not pass the taper at all, so code 01
+gave no reverse there (counter bench, commit 460e85c of the transmitter's
+working branch). A second driver formed a long rev window that passes its
+own taper as a full-swing step and combined it with the end of the drive
+only in the last small gates, with the pull-up and pull-down of each P
+gate driven apart. The window at the gate was then 0.29, 0.27 and 0.28 ns
+at tt, slow and fast, and the bridge nodes stayed inside 0.5 V of the
+rails at every corner, but the driver took 1277 pJ per edge at tt and the
+supply bench gave 0.509 mA against the 0.4 mA limit, so it was not taken.
+Those runs also showed that an rppd and cap_cmim delay spreads 1.24 at
+slow and 0.82 at fast in this kit, about as much as gate delays (1.45 and
+0.77), while the coil's zero-crossing time moves only 1.07 and 0.93, so
+no plain RC window at code 01 fits every corner. The current left after
+the reverse phase and the opposite current after it stay open (listed).
