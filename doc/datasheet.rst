@@ -79,22 +79,26 @@ following ports.
 3.1 Transmitter
 ---------------
 
-tx_edge buffers IN and refresh and toggles a transition signal on each of
-their edges. A pulse of width T_A follows each toggle and is steered to
-drive_p when IN is high and to drive_n when it is low, so both data edges
-take the same path. tx_fall_delay delays each drive pulse by T_B(code) to
-give rev_p and rev_n. tx_driver forms the reverse window where rev is high
-and its drive pulse already low, buffers the drive and reverse windows in
-four equal chains, and switches the H-bridge.
+tx_edge buffers IN and forms drive_p as IN and not q, and drive_n as not IN
+and q, where q is IN delayed by T_A through four small gates and inverted by
+each transition of refresh. The edge of IN therefore reaches the bridge
+through seven stages (an inverter, a NOR gate, the driver's input gate and a
+four-stage taper) without waiting for the delay line, and a refresh
+transition fires a pulse of IN's present polarity. tx_fall_delay forms each
+reverse window from the end of its drive pulse and an rppd and cap_cmim
+timer, whose capacitance the delay code extends. tx_driver drives each
+bridge gate through one plain inverter taper, with no series stack at the
+bridge gates. Each low-side and freewheel switch is driven by a short branch
+tapped off its leg's P taper, so a leg's PMOS lets go before the low side of
+that leg comes on.
 
 A rising edge drives t1 high and t2 low for T_A (drive), reverses the bridge
 for T_B (reverse), and then lets the rest of the coil current decay through
-N1 and a 16 Ohm freewheel resistor from t2 to ground (freewheel). A falling
-edge mirrors this. The reverse phase at code 01 ends before the coil current
-crosses zero, and the freewheel resistance sits at the positive end of the
-coil, so neither bridge node is pulled below ground by the freewheel current.
+N1 and a 6.5 Ohm freewheel resistor in series with a switch from t2 to
+ground (freewheel). A falling edge mirrors this. The freewheel switch is
+gated by the polarity state, so it never conducts against the drive.
 tx_por holds all bridge switches off but the freewheel ones while VDD_TX
-ramps, and resets the freewheel state to that of a falling edge.
+ramps, and resets the polarity state to that of a falling edge.
 
 3.2 Receiver
 ------------
