@@ -42,10 +42,10 @@ XMH5     dh       blank_h_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; clear
 XMH6     dh       blank_l_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; holds against the counter lobe
 
 * output
-XMH7     fh       dh       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMH8     fh       dh       gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMH9     fire_h_n fh       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; stretcher, latch and wire
-XMH10    fire_h_n fh       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMH7     fh       dh       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; firing edge, high trip point
+XMH8     fh       dh       gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; reset only
+XMH9     fire_h_n fh       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; reset only, light load on fh
+XMH10    fire_h_n fh       gnd   gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; firing edge into 50 fF
 
 * ============================================================================
 * ST_L, fires on E below V_mid - V_t
@@ -70,7 +70,14 @@ XML5     dl       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XML6     dl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * output
-XML9     fire_l_n dl       vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2
-XML10    fire_l_n dl       gnd   gnd  sg13_lv_nmos w=2u    l=0.13u ng=1
+* dl rises only to about 0.7 V at slow_cold, too little to drive the output
+* NMOS hard, so a light inverter with a low trip point restores the swing
+* first and the stage count goes to three.
+XML7     fl_n     dl       vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; low trip point
+XML8     fl_n     dl       gnd   gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; firing edge
+XML11    fl       fl_n     vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; firing edge
+XML12    fl       fl_n     gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; reset only
+XML9     fire_l_n fl       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; reset only, light load on fl
+XML10    fire_l_n fl       gnd   gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; firing edge into 50 fF
 
 .ends rx_schmitt
