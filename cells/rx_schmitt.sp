@@ -70,9 +70,9 @@ XML5     dl       blank_l  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XML6     dl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * output
-* dl rises only to about 0.7 V at slow_cold, too little to drive the output
-* NMOS hard, so a light inverter with a low trip point restores the swing
-* first and the stage count goes to three.
+* dl slews slowly at the slow corners, and an output NMOS driven from it
+* alone pulls fire_l_n down late. A light inverter with a low trip point
+* restores the swing first, which makes three stages.
 XML7     fl_n     dl       vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; low trip point
 XML8     fl_n     dl       gnd   gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; firing edge
 XML11    fl       fl_n     vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; firing edge

@@ -43,7 +43,7 @@ XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; hold
 * other way with the oxide, and it falls away once ramp is below the NMOS
 * threshold, so W_b ends sooner at slow_cold.
 XMfill     ramp    state   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; refills the timer within 0.3 ns
-XRtime     blank_n ramp    gnd    rppd w=1u    l=15u  ; 3.9 kOhm, W_b 1.25 ns at typical
+XRtime     blank_n ramp    gnd    rppd w=1u    l=15u  ; 3.9 kOhm, W_b 1.15 ns at typical when extracted
 XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=13.2u l=1u ng=2  ; about 200 fF above threshold
 
 * threshold detector
