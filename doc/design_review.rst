@@ -9,7 +9,11 @@ The plan was reviewed twice by reviewers who had no part in it and were given
 only the requirement and the plan. Its budgets were reviewed once more after
 the first cut, by a reviewer given the requirement, the plan and the figures
 of that cut (findings 10 to 14). They worked cases through by hand, and each
-finding below held for the plan as it then stood. The table gives the failing
+finding below held for the plan as it then stood. The redesigned
+transmitter and receiver cells were then read by one more reviewer, given
+only the requirement, the plan and the cells, who ran the project's benches
+and decks of its own on the cells as they stood at commit 4d51e8f
+(findings 15 to 22). The table gives the failing
 case, its severity, the fix taken into the design, and the bench or run that
 covers it.
 
@@ -156,3 +160,68 @@ covers it.
        gates, timed by rppd and cap_cmim, with a code step near 30 ps.
      - the counter bench's current left at codes 00, 01 and 11
        (``make counter-codes``).
+   * - 15
+     - A 2 ns bit is lost at slow and slow_cold on the extracted core. At
+       slow_cold W_b is 1.82 ns and the firing delay 0.45 ns on the real
+       0.29 V lobe, so blank_h ends 3.43 ns after the first edge and the
+       next lobe is above threshold for only 0.1 ns after that.
+     - serious
+     - FIX15
+     - delay, prbs7 and crossing benches at slow and slow_cold; core_errors
+       of the drawn core at every corner.
+   * - 16
+     - tx_por clears the polarity state whatever IN is. With IN high at
+       power-up, the first falling edge finds N2 still on, the drive
+       current reaches only 0.16 A and the reverse phase pushes the coil
+       current to +63 mA, so ST_H fires on the counter lobe and OUT goes
+       high 2.4 ns after IN has fallen.
+     - serious
+     - FIX16
+     - COV16
+   * - 17
+     - Shoot-through in leg 2 at the hand-over from drive to reverse. N2 is
+       turned off one stage after P1 while P2 turns on as P1 turns off, so
+       at slow_cold P2 drives 150 mA into N2 (22 pC per edge).
+     - major
+     - FIX17
+     - supply bench at tt; counter bench at every corner.
+   * - 18
+     - The coil current changes sign after every pulse, by 13.8 % of the
+       peak at tt, 21.8 % at slow_cold and 14.7 % at fast.
+     - major
+     - Open. The freewheel resistance is held low because the reverse
+       PMOS's turn-off charge lifts the node, and a driver that shortened
+       the reverse at every corner cost 1277 pJ per edge (design failures,
+       section 1.22).
+     - the project row opposite_current of the counter bench, listed as
+       unmet.
+   * - 19
+     - At fast t2 falls to -0.21 V with VDD_TX at 3.6 V, so P2 sees 3.81 V
+       from drain to source for a few tens of picoseconds on every edge.
+     - major
+     - Open. The bridge rows hold the nodes within 0.5 V of the rails; the
+       transient against the kit's reliability rules is not checked.
+     - the bridge rows of the counter bench at every corner.
+   * - 20
+     - rx_por's level detector let go at 1.037 V at slow_cold on the 1 us
+       ramp, 4 % below the lowest supply, so a small droop re-arms the
+       reset.
+     - major
+     - The detector's PMOS diode is shorter and wider, which moves the trip
+       point to 0.91 V at slow_cold (0.62 to 0.71 V at the other corners).
+     - the reset bench and the startup row at every corner.
+   * - 21
+     - A rising refresh transition fires a drive pulse 1.2 ns late with a
+       peak of 186 mA against 244 mA for an IN edge, and a falling one fires
+       none, because rf_b trails rf_n by one inverter.
+     - major
+     - Open. The refresh path is used only by the calibration logic, which
+       is not built yet.
+     - the refresh bench, listed as not built.
+   * - 22
+     - V_t of the Schmitt pair at slow_cold is 131 mV in the Schmitt bench,
+       above the planned 80 to 110 mV, and the bench's lobe of 0.80 V at E
+       hides the 0.45 ns firing delay of the channel's 0.29 V lobe.
+     - minor
+     - FIX22
+     - the Schmitt bench at every corner.
