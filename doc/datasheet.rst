@@ -106,15 +106,30 @@ ramps, and resets the polarity state to that of a falling edge.
 rx_frontend terminates the coil in 74 Ohm and couples the live end to E
 through 294 fF into a light shunt, so E carries about 0.7 of the coil
 voltage on a mid-supply bias V_mid. ST_H fires when E rises above
-V_mid + V_t and ST_L when E falls below V_mid - V_t. Each Schmitt is a
-balanced inverter pair closed by a resistor divider from E, so V_t follows
-V_mid and VDD. A firing starts its stretcher, whose rppd and cap_cmim timer
-gives a non-retriggerable blanking pulse of W_b. While either blanking pulse
-runs, both Schmitts are held at rest through devices inside their loops.
-This blanks the other Schmitt against the counter lobe and clears the one
-that fired, so no Schmitt stays fired past its own blanking. ST_H sets the
-output latch and ST_L resets it. rx_por holds both Schmitts at rest and the
-latch reset until V_mid has settled.
+V_mid + V_t and ST_L when E falls below V_mid - V_t.
+
+Each Schmitt is one input transistor that rests just below its trip
+current, an NMOS for ST_H and a PMOS for ST_L. E reaches its gate through
+200 fF of cap_cmim, which passes about 0.8 of E, and the gate is biased
+through 150 kOhm at 0.88 of the gate voltage that a matched replica needs
+for the load current. V_t therefore follows the device threshold, not the
+supply, and tracks V_mid through the coupling. Past the threshold the
+input current grows with the overdrive well beyond the load current, so
+the Schmitt fires fully at slow_cold, where an inverter held at its own
+trip point would sit in weak inversion. The bias is a resistor into a
+diode with no loop, so it needs no start-up circuit.
+
+A firing starts its stretcher, whose rppd timer into the gate capacitance
+of an NMOS gives a non-retriggerable blanking pulse of W_b. The gate
+capacitance moves against the resistor over the corners, which narrows the
+spread of W_b that an rppd and cap_cmim timer would have. While either
+blanking pulse runs, series switches cut the source of both input devices
+and pull-ups (ST_H) or pull-downs (ST_L) hold both at rest. This blanks the
+other Schmitt against the counter lobe and clears the one that fired, so no
+Schmitt stays fired past its own blanking. ST_H sets the output latch and
+ST_L resets it. rx_por holds both Schmitts at rest and the latch reset
+until VDD_RX has reached its level and V_mid and the gate bias have
+settled.
 
 3.3 Calibration and refresh
 ---------------------------
