@@ -245,7 +245,26 @@ the schematic (delay bench at commit 5e02b5a: 1.43 against 1.21 ns at tt,
 1.76 against 1.44 ns at slow), mostly on the detector chain of the
 stretcher (ramp_n, done_n, done and blank). At slow the blanking of ST_H
 then outlasts the falling lobe 2 ns later, so ST_L does not fire, and the
-core bench gives 3 errors at slow and slow_cold.
+core bench gives 3 errors at slow and slow_cold. The timer resistor was
+shortened from 21 to 15 um to take back the extracted wiring, and the
+output stages of both Schmitts were resized (section 1.23). The core bench
+then gives 0 errors at every corner on the extracted core (rx_core
+sign-off at commit 3fccc3c of the receiver's working branch). Timer
+resistors of 13, 14 and 16 um failed the core bench at slow or slow_cold,
+so the margin is thin.
+
+1.23 ST_L late on the extracted core
+------------------------------------
+
+On the extracted core the drain of ST_L's input device rises slowly at the
+slow corners, and a single output NMOS driven from it pulled fire_l_n down
+so late that at slow_cold ST_L never fired in time. ST_L's output is now
+three stages, the first a light inverter with a low trip point that restores
+the swing, and ST_H's firing devices were widened, which took ST_H's firing
+at slow from 0.47 to about 0.36 ns after the lobe starts. ST_L still fires
+about 0.45 ns after E crosses its threshold at slow and slow_cold, and with
+W_b of 1.45 to 1.51 ns there the blanking can outlast the next lobe, so the
+delay bench gives 1 error at slow and 5 at slow_cold (commit 3fccc3c).
 
 1.22 Reverse window at the gate against predriver energy
 --------------------------------------------------------
