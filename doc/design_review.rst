@@ -166,7 +166,12 @@ covers it.
        0.29 V lobe, so blank_h ends 3.43 ns after the first edge and the
        next lobe is above threshold for only 0.1 ns after that.
      - serious
-     - FIX15
+     - Partly fixed. The timer resistor was shortened and the output
+       stages of both Schmitts were resized for the extracted core (design
+       failures, sections 1.21 and 1.23), so the core bench has no error at
+       any corner. ST_L still fires about 0.45 ns after E crosses its
+       threshold at slow and slow_cold, and the delay bench still loses
+       edges there (listed).
      - delay, prbs7 and crossing benches at slow and slow_cold; core_errors
        of the drawn core at every corner.
    * - 16
@@ -176,14 +181,21 @@ covers it.
        current to +63 mA, so ST_H fires on the counter lobe and OUT goes
        high 2.4 ns after IN has fallen.
      - serious
-     - FIX16
-     - COV16
+     - Open. The polarity state cannot follow IN while hold is high, because
+       tx_driver has no IN input. A faster low-side turn-off removed this
+       fault too but broke the bridge rows (design failures, section 1.24).
+       The datasheet asks for IN held low until the receiver has released.
+     - a start-up deck with IN high through the ramps, run outside CI; a
+       bench for it is listed in signoff/pending.
    * - 17
      - Shoot-through in leg 2 at the hand-over from drive to reverse. N2 is
        turned off one stage after P1 while P2 turns on as P1 turns off, so
        at slow_cold P2 drives 150 mA into N2 (22 pC per edge).
      - major
-     - FIX17
+     - Open. A faster low-side turn-off from the P taper removed it (12 pC
+       to 0 at tt) but let the reverse push the current past zero and broke
+       the bridge rows at slow and slow_cold (design failures, section
+       1.24).
      - supply bench at tt; counter bench at every corner.
    * - 18
      - The coil current changes sign after every pulse, by 13.8 % of the
@@ -223,5 +235,7 @@ covers it.
        above the planned 80 to 110 mV, and the bench's lobe of 0.80 V at E
        hides the 0.45 ns firing delay of the channel's 0.29 V lobe.
      - minor
-     - FIX22
+     - Partly fixed. The Schmitt bench takes the threshold at the onset of
+       blank_n on a 10 ns ramp. V_t at slow_cold is still above 110 mV and
+       the bench's lobe is still larger than the channel's (both listed).
      - the Schmitt bench at every corner.

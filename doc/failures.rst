@@ -285,3 +285,27 @@ slow and 0.82 at fast in this kit, about as much as gate delays (1.45 and
 0.77), while the coil's zero-crossing time moves only 1.07 and 0.93, so
 no plain RC window at code 01 fits every corner. The current left after
 the reverse phase and the opposite current after it stay open (listed).
+
+1.24 Reverse pulse on a cliff
+-----------------------------
+
+The reverse window at code 01 is 210 to 227 ps wide before the P tapers.
+The gates that end the drive phase and start the reverse (two 16 um PMOS in
+series) are slow to rise and stretch it by about 150 ps, and the same
+stack ends the drive, so it cannot be sped up alone. At slow the reverse
+never reaches the bridge (the P gate stays above 0.95 of VDD_TX), the coil
+current only freewheels, and t1 or t2 falls to -0.66 V. A faster low-side
+turn-off from the P taper removed the shoot-through of leg 2 at the
+hand-over from drive to reverse (12 pC to 0 at tt) and the wrong first
+falling edge after a start with IN high, but the stronger reverse then
+pushed the current past zero (opposite current 23 % at tt, 36 % at
+slow_cold) and broke the bridge rows at slow and slow_cold, so it was not
+taken. A longer timer gave slow a reverse but left the opposite current at
+24 % and the bridge at -0.63 V. Counter-bench runs on the working tree of
+the transmitter's branch at commit 080748f. Together with sections 1.17
+and 1.22 these are three recorded attempts on the current left after the
+reverse phase, the opposite current and the lowest bridge node at slow.
+The reverse path needs gates of its own that pass a pulse of about 0.2 ns
+without stretching it, with its end separate from the end of the drive.
+This failure is open.
+
