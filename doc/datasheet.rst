@@ -134,14 +134,28 @@ settled.
 3.3 Calibration and refresh
 ---------------------------
 
-The start-up calibration of the delay code is not built yet, and the
-refresh path of tx_edge has not been simulated. When the calibration is
-built, it fires refresh pulses, which carry IN's present polarity, so OUT does not
+The start-up calibration of the delay code is not built yet. The refresh
+path of tx_edge was simulated on the transmitter alone at tt only, where a
+rising refresh transition fires a pulse 1.2 ns late with a peak of 186 mA
+and a falling one fires none (design review, finding 21). When the
+calibration is built, it fires refresh pulses, which carry IN's present polarity, so OUT does not
 change. A refresh lobe close to an IN edge can still land inside the other
 lobe's blanking, or place its counter lobe just after it, and leave OUT wrong
 until a later edge. The calibration therefore gets a busy output, and the
 gate driver must hold IN static from before the first refresh until 2 ns
 after the last.
+
+3.4 Power-up
+------------
+
+rx_por holds OUT low and both Schmitts at rest until VDD_RX has passed a
+level of 0.6 to 0.9 V over the corners and a further 120 to 220 ns have
+run, so OUT starts low on a 1 us ramp as on a 10 ns one. tx_por holds the
+bridge idle while VDD_TX ramps and sets the polarity state as after a
+falling edge. IN must therefore be low while either supply ramps and until
+the receiver has released. With IN high at power-up OUT stays low until the
+first edge, and that first falling edge can set OUT high instead (design
+review, finding 16).
 
 4 Characteristics
 =================
