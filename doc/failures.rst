@@ -309,3 +309,22 @@ The reverse path needs gates of its own that pass a pulse of about 0.2 ns
 without stretching it, with its end separate from the end of the drive.
 This failure is open.
 
+
+1.25 ST_H refiring on the counter spike at slow_cold
+----------------------------------------------------
+
+To end the blanking sooner at the slow corners, the stretcher's first
+detector PMOS was widened from 1 to 2 um. The delay bench then gave no
+error at slow and slow_cold (tpd 1.99 and 1.76 ns, W_b 1.31 and 1.38 ns),
+but the core bench gave 4 errors at slow_cold. The waveforms show ST_H
+firing again on the counter spike about 0.29 ns after ST_L fires, because
+blank_l reaches ST_H too late. The present design has the same refire at
+slow_cold (at 102.78 ns in the core bench), and OUT stays correct there
+only because the two fire pulses overlap and the latch resolves them the
+right way. An NMOS in ST_H's input stack driven from ST_L's first output
+stage removed the refire, but its load made ST_L fire about 0.1 ns later
+and held blank_l longer, so the delay bench lost the next edge at
+slow_cold. Runs on the working tree of the receiver's branch at commit
+05343dc, none of which was taken. A hold that ends with the fire pulse,
+not with the blanking, or a faster reset of ST_L's first output stage is
+the next step. This failure is open.
