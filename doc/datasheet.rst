@@ -160,23 +160,42 @@ review, finding 16).
 4 Characteristics
 =================
 
-The characteristics are those of the schematic with estimated wire loads,
-at the corners of section 5. The table of results, with the limit of each
-row, the worst figure and its corner, and the run that made it, stands in
-the README so that it is kept in one place. The rows that are not met are
-listed in ``signoff/pending`` with their figures.
+The characteristics are those of the receiver core extracted from its
+layout (C only) with the transmitter and rx_por from their schematics, at
+the corners of section 5. The table of results, with the limit of each row,
+the figure at each corner and the run that made it, stands in the README so
+that it is kept in one place. The rows that are not met are listed in
+``signoff/pending`` with their figures.
 
 The figure below shows the coil current and the data edges of the counter
-bench at the typical corner, from the CI run of commit b36ea01. It is drawn
+bench at the typical corner, from the CI run of commit 68b0051. It is drawn
 by ``doc/plots/counter_edges.py`` from the bench's waveform file.
 
 .. image:: plots/counter_tt.png
 
-The first cut meets every row of the specification that is built at the
-typical corner, and it receives data at the fast corner. At the slow corner
-the second of two edges 2 ns apart is lost, and at slow_cold no edge is
-received. The coil current also crosses zero after the reverse phase. The
-design failures, sections 1.11 to 1.14, give what is known of the causes.
+The channel meets every row of the specification that is built at tt and
+fast, and the start-up row at every corner. At slow and slow_cold ST_L fires
+about 0.45 ns after E crosses its threshold and the blanking then outlasts
+the next lobe 2 ns later, so PRBS7 and the common-mode rows lose edges
+there. The coil current also passes zero after the reverse phase, by up to
+22 % of the peak. The design failures, sections 1.21 to 1.25, give what is
+known of the causes.
+
+4.1 Layout of the receiver core
+-------------------------------
+
+rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
+checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
+holds 22,231 um2 with 861 fF of extracted wiring (run of commit 68b0051).
+The front end lies at the bottom with E on the vertical axis, the Schmitt
+pair at the top with its V_t resistors against the axis and dummies at the
+array ends, and the two stretchers on either side, ST_L's mirrored, with
+both timers interleaved right of E. ST_H has an NMOS and ST_L a PMOS input,
+so the two Schmitt halves are complements and not mirror images. The
+picture is made by ``layout/snapshot.py`` from the built GDS.
+
+.. image:: plots/rx_core_layout.png
+
 5 Verification
 ==============
 

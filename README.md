@@ -28,40 +28,59 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table gives each row of the specification at the four corners, all
-from the schematic with estimated wire loads, in the run of `.ci/run` on a
-clean clone of commit b36ea01 (sign-off verdict SIGNOFF OPEN). Every row
-that is not met is listed in `signoff/pending` with its figure. A dash is a
-corner at which the row is not taken, "n.m." a corner at which the bench ran
-but the figure could not be measured because edges were lost.
+The table gives each row of the specification at the four corners, from the
+run of `.ci/run` on a clean clone of commit 68b0051 (sign-off of
+altispan.toml: every failing row listed; rx_core.toml: SIGNOFF PASS). The
+receiver core is simulated from the C-only extraction of its layout, and the
+transmitter and rx_por from their schematics. Every row that is not met is
+listed in `signoff/pending` with its figure. A dash is a corner at which the
+row is not taken, "n.m." a corner at which the bench ran but the figure could
+not be measured because edges were lost.
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
 | function_typical, PRBS7 errors | 0 | 0 | - | - | - | met |
-| prbs7, PRBS7 errors | 0 | 0 | 50 | 64 | 0 | pending |
+| prbs7, PRBS7 errors | 0 | 0 | 17 | 27 | 0 | pending |
 | counter_pulse, false edges | 0 | 0 | 0 | 0 | 0 | met |
-| counter_slope, rise over fall time | >= 1.0 | 1.34 | 1.26 | 1.32 | 1.26 | met |
-| tpd, propagation delay | <= 3 ns | 1.96 ns | n.m. | n.m. | 1.47 ns | pending |
-| pwd, pulse-width distortion | <= 300 ps | 56 ps | n.m. | n.m. | 56 ps | pending |
-| pwd_mismatch, 20 samples | <= 300 ps | 45 to 74 ps | - | - | - | met |
-| cmti, errors at 50 kV/us | 0 | 0 | 50 | 64 | 0 | pending |
-| cmti_130, errors at 130 kV/us (stretch) | 0 | 0 | 50 | 64 | 0 | printed |
-| supply_current, 1 Mb/s | <= 0.4 mA | 0.380 mA | - | - | - | met |
-| energy, 100 Mb/s PRBS7 (stretch) | <= 150 pJ/bit | 436 pJ/bit | - | - | - | printed |
-| startup, errors | 0 | 0 | 0 | 4 | 2 | pending |
+| counter_slope, rise over fall time | >= 1.0 | 1.55 | 1.07 | 1.66 | 1.31 | met |
+| tpd, propagation delay | <= 3 ns | 1.29 ns | n.m. | n.m. | 0.96 ns | pending |
+| pwd, pulse-width distortion | <= 300 ps | 51 ps | n.m. | n.m. | 26 ps | pending |
+| pwd_mismatch, 20 samples | <= 300 ps | 41 to 69 ps | - | - | - | met |
+| cmti, errors at 50 kV/us | 0 | 0 | 19 | 25 | 0 | pending |
+| cmti_130, errors at 130 kV/us (stretch) | 0 | 0 | 17 | 29 | 0 | printed |
+| supply_current, 1 Mb/s | <= 0.4 mA | 0.371 mA | - | - | - | met |
+| energy, 100 Mb/s PRBS7 (stretch) | <= 150 pJ/bit | 462 pJ/bit | - | - | - | printed |
+| startup, errors | 0 | 0 | 0 | 0 | 0 | met |
 | model_agreement | <= 10 % | not built | - | - | - | pending |
 | calibration rows (seven) | | not built | - | - | - | pending |
 
-The project adds the following rows of its own, on the counter bench and on
-a start with ST_H forced fired.
+The project adds the following rows of its own. The counter bench gives the
+E and bridge extremes, the opposite current and the transmitter latency (IN
+at mid-swing to 20 mA of coil current). The crossing bench is the delay
+bench with the transmitter die at the opposite process corner (ff where the
+receiver is at ss, ss where it is at tt or ff).
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
-| e_lowest, lowest E | >= -0.5 V | -0.08 V | 0.14 V | 0.11 V | -0.27 V | met |
-| e_highest, highest E above VDD_RX | <= 0.5 V | 0.12 V | -0.12 V | -0.10 V | 0.31 V | met |
-| bridge_lowest, lowest t1 or t2 | >= -0.5 V | -0.53 V | -0.83 V | -0.63 V | -0.29 V | pending |
-| bridge_highest, t1 or t2 above VDD_TX | <= 0.5 V | 0.35 V | 0.75 V | 0.49 V | 0.26 V | pending |
-| startup_fired, errors from the second edge | 0 | 2 | - | - | - | pending |
+| e_lowest, lowest E | >= -0.5 V | -0.17 V | 0.20 V | 0.05 V | -0.34 V | met |
+| e_highest, highest E above VDD_RX | <= 0.5 V | 0.12 V | -0.25 V | -0.08 V | 0.29 V | met |
+| bridge_lowest, lowest t1 or t2 | >= -0.5 V | -0.26 V | -0.66 V | -0.41 V | -0.21 V | pending |
+| bridge_highest, t1 or t2 above VDD_TX | <= 0.5 V | 0.10 V | -0.26 V | 0.15 V | -0.07 V | met |
+| opposite_current, share of the peak | <= 10 % | 13.8 % | 0.7 % | 21.8 % | 14.8 % | pending |
+| tx_latency_typical, tx_latency_slow | <= 0.9, 1.3 ns | 0.87 ns | 1.20 ns | 0.95 ns | - | met |
+| counter_missed, lost isolated edges | 0 | 0 | 0 | 0 | 0 | met |
+| delay_mismatch_slow_cold, 10 samples | 0 errors | - | - | 5 in each | - | pending |
+| crossing_errors | 0 | 0 | 1 | 9 | 0 | pending |
+| crossing_tpd | <= 3 ns | 1.39 ns | n.m. | n.m. | 1.10 ns | pending |
+| startup_fired, errors from the second edge | 0 | 0 | - | - | - | met |
+| rx_core.toml core_errors, drawn core alone | 0 | 0 | 0 | 0 | 0 | met |
+
+The same run prints the blanking width W_b of the delay bench (1.15, 1.45,
+1.51 and 0.97 ns at tt, slow, slow_cold and fast for ST_H), the current left
+after the reverse phase (32, 100, 10 and 36 % of the peak; at slow the
+reverse pulse does not reach the bridge) and the transmitter energy (913,
+681, 704 and 1147 pJ per edge). The drawn core passes DRC and LVS, holds
+22,231 um2 and 861 fF of wiring, and its planted layout fault is caught.
 
 ## Commands
 
@@ -73,43 +92,50 @@ The tests of the measurement and pattern code run with:
 
     make test
 
-`make signoff` runs the whole sign-off, and `make counter-codes` runs the
-counter bench at delay codes 00 and 11 at the slow and fast corners, outside
-CI. Its last results are recorded in the datasheet, section 6.
+Both install what they need. `make` (all) writes the bench stimuli and draws
+the receiver core into build/layout/rx_core.gds. `make signoff` runs the
+channel's sign-off, `make counter-codes` the counter bench at delay codes 00
+and 11 at slow and fast, and `make crossed` each block's shortest bench at
+the crossed corners of `signoff/crossed/altispan_crossed.toml`, all outside
+CI. Their last results are recorded in the datasheet, section 6.
 
 ## Sign-off
 
-The project needs the `signoff` tool, which runs every bench of
-`signoff/altispan.toml` at every corner and judges each figure against the
-locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list,
-`signoff/pending`, which CI prints. The continuous integration script is
-`.ci/run`.
+The project needs the `signoff` tool. `signoff/altispan.toml` runs every
+bench at every corner and judges each figure against the locked limits, with
+the receiver core simulated from its extraction. `signoff/rx_core.toml`
+checks the drawn core alone: DRC, LVS, C-only extraction, the core bench
+and the planted layout fault. The last line of each run is the verdict, and
+only SIGNOFF PASS is signed off. Everything that fails is on the pending
+list, `signoff/pending`, which CI prints. The continuous integration script
+is `.ci/run`.
 
-The same run took 18 minutes on 8 cores and 113 CPU minutes in all. The
-analysis time that ngspice printed for each bench is given below, as the
-longest single run and the sum over the bench's runs.
+The run of commit 68b0051 took 27 minutes on 8 cores and about 182 CPU
+minutes in all, more than the 160 aimed at (listed). The analysis time that
+ngspice printed for each bench is given below, as the longest single run and
+the sum over the bench's runs.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| prbs7 | 4 | 389 s | 1416 s |
-| cmti | 8 | 509 s | 2715 s |
-| delay (4 corners and 20 mismatch samples) | 24 | 75 s | 1543 s |
-| counter | 4 | 44 s | 168 s |
-| supply | 1 | 33 s | 33 s |
-| energy | 1 | 388 s | 388 s |
-| startup | 4 | 60 s | 214 s |
-| startup_fired | 1 | 75 s | 75 s |
-| faults check, counter on a patched copy | 4 | - | 44 s of wall time |
+| prbs7 | 4 | 518 s | 1916 s |
+| cmti (50 and 130 kV/us) | 8 | 546 s | 3950 s |
+| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 111 s | 3193 s |
+| counter | 4 | 63 s | 238 s |
+| crossing | 4 | 90 s | 335 s |
+| supply | 1 | 61 s | 61 s |
+| energy | 1 | 492 s | 492 s |
+| startup | 4 | 77 s | 292 s |
+| rx_core.toml, whole | | | 1 min of wall time |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a file, the leaf cells and the levels tx, rx_core and rx |
-| bench | ngspice benches, the coil pair fixture and the shared channel fixture |
+| layout | KLayout script that draws rx_core from the kit's PCells, and its picture generator |
+| bench | ngspice benches, the coil pair and channel fixtures, and the crossing command bench |
 | stimulus | generator of the bench data patterns (PWL sources, built into build/stim by make) |
 | measure | error count, edge timing and coil-current slopes from a bench's waveforms |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| signoff | sign-off configurations, the locked limits, the pending list and the crossed corners |
 | tests | unit tests, their cases, and the planted faults |
-| doc | datasheet, design review, design failures, and the datasheet plot with its generator |
+| doc | datasheet, design review, design failures, and the datasheet plots with their generators |
