@@ -305,3 +305,120 @@ the slope ratio falls below 1. At code 11 the reverse phase at the slow
 corner ends at the zero crossing (2 % left) and the slope ratio falls to
 0.47, so a residual that is only just positive does not make a code safe.
 No code gives a false edge.
+
+6.1 Crossed corners
+-------------------
+
+Each block's shortest bench was run by ``make crossed`` at commit 92474d3
+(receiver core extracted) at four corners that the locked set does not
+hold. Slow transistors when cold are the locked corner slow_cold itself.
+The crossed corners are listed below, each with k and VDD_TX as given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - rppd and cap_cmim
+     - VDD_RX, VDD_TX
+     - Temperature
+     - k
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 1.08 V, 3.0 V
+     - 125 C
+     - 0.4
+   * - fast_wcs
+     - ff
+     - wcs
+     - 1.32 V, 3.6 V
+     - -40 C
+     - 0.4
+   * - slow_bcs
+     - ss
+     - bcs
+     - 1.08 V, 3.0 V
+     - 125 C
+     - 0.2
+   * - slow_cold_bcs
+     - ss
+     - bcs
+     - 1.08 V, 3.0 V
+     - -40 C
+     - 0.2
+
+The results are given below. The counter bench gives the transmitter's
+figures, the delay and core benches the channel's and the drawn core's, the
+Schmitt bench the thresholds, and the reset bench the release on the 1 us
+ramp. A figure that misses its row or the plan's target is marked "fails".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - fast_wcs
+     - slow_bcs
+     - slow_cold_bcs
+   * - Current left after the reverse phase
+     - 100 % (no reverse)
+     - 3 %
+     - 100 % (no reverse)
+     - 100 % (no reverse)
+   * - Opposite current
+     - 0.7 %
+     - 43.6 % (fails)
+     - 0.6 %
+     - 0.7 %
+   * - Slope ratio
+     - 0.78 (fails)
+     - 1.33
+     - 0.85 (fails)
+     - 0.79 (fails)
+   * - Lowest bridge node
+     - -0.33 V
+     - -0.66 V (fails)
+     - -0.67 V (fails)
+     - -0.46 V
+   * - False and missed edges, counter bench
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Delay bench
+     - 0 errors, 1.39 ns, 43 ps
+     - 0 errors, 0.95 ns, 33 ps
+     - 1 error (fails)
+     - 1 error (fails)
+   * - W_b of ST_H
+     - 1.12 ns
+     - 1.11 ns
+     - n.m.
+     - n.m.
+   * - Core bench errors
+     - 0
+     - 0
+     - 4 (fails)
+     - 3 (fails)
+   * - V_t of ST_H and ST_L
+     - 63 and 42 mV (fails)
+     - 79 and 48 mV (fails)
+     - 101 and 94 mV
+     - 132 and 130 mV (fails)
+   * - Reset release on the 1 us ramp
+     - 0.52 V
+     - 0.99 V
+     - 0.93 V
+     - 1.08 V
+
+The transmitter's reverse window is set by an rppd and cap_cmim timer
+against gate delays. With bcs passives the window is too short to pass the
+P taper, so no reverse reaches the bridge and the slope ratio falls below 1,
+and with wcs passives and fast transistors it is too long and the current
+passes zero by 44 %. The receiver loses an edge with slow transistors and
+bcs passives for the reason it does at slow, and its thresholds follow the
+device thresholds, so they fall below 80 mV with fast transistors. These
+cases are listed in ``signoff/pending`` and in the design failures, section
+1.26. The channel with the transmitter die at the opposite process corner is
+the crossing bench of the CI run (README).

@@ -328,3 +328,18 @@ slow_cold. Runs on the working tree of the receiver's branch at commit
 05343dc, none of which was taken. A hold that ends with the fire pulse,
 not with the blanking, or a faster reset of ST_L's first output stage is
 the next step. This failure is open.
+
+1.26 Reverse window and thresholds at the crossed corners
+---------------------------------------------------------
+
+The crossed-corner runs of ``make crossed`` at commit 92474d3 (datasheet,
+section 6.1) show the reverse window at code 01 failing both ways once the
+passives move against the transistors. With rppd and cap_cmim at bcs the RC
+window is too short to pass the P taper at fast_hot_low, slow_bcs and
+slow_cold_bcs, so no reverse reaches the bridge, the coil current only
+freewheels and the slope ratio falls to 0.78 to 0.85. With wcs passives and
+ff transistors the window is too long, the current passes zero by 44 % of
+the peak and t2 falls to -0.66 V. The receiver's thresholds follow the
+device thresholds, 63 and 42 mV at fast_hot_low against 80 to 110 mV, and
+the receiver reset lets go at 0.52 V on the 1 us ramp there. No block was
+mended for these cases in this work; they are listed.
