@@ -309,7 +309,7 @@ No code gives a false edge.
 6.1 Crossed corners
 -------------------
 
-Each block's shortest bench was run by ``make crossed`` at commit 92474d3
+Each block's shortest bench was run by ``make crossed`` at commit 4299ae1
 (receiver core extracted) at four corners that the locked set does not
 hold. Slow transistors when cold are the locked corner slow_cold itself.
 The crossed corners are listed below, each with k and VDD_TX as given.

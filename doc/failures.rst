@@ -332,7 +332,7 @@ the next step. This failure is open.
 1.26 Reverse window and thresholds at the crossed corners
 ---------------------------------------------------------
 
-The crossed-corner runs of ``make crossed`` at commit 92474d3 (datasheet,
+The crossed-corner runs of ``make crossed`` at commit 4299ae1 (datasheet,
 section 6.1) show the reverse window at code 01 failing both ways once the
 passives move against the transistors. With rppd and cap_cmim at bcs the RC
 window is too short to pass the P taper at fast_hot_low, slow_bcs and
