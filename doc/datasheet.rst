@@ -306,6 +306,46 @@ corner ends at the zero crossing (2 % left) and the slope ratio falls to
 0.47, so a residual that is only just positive does not make a code safe.
 No code gives a false edge.
 
+The transmitter of the present design was run the same way by ``make
+counter-codes`` on the working tree of its branch at commit 460e85c, with
+the receiver of the first cut. No code gives a false edge, but codes 00 and
+11 fail as the table below gives, so the code step is far larger than the
+plan's 30 ps (design failures, sections 1.22 and 1.24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Corner
+     - Current left
+     - Opposite current
+     - Slope ratio
+     - Lowest bridge node
+   * - 00
+     - slow
+     - 100 % (no reverse)
+     - 0.7 %
+     - 0.86 (fails)
+     - -0.67 V
+   * - 00
+     - fast
+     - 100 % (no reverse)
+     - 0.8 %
+     - 0.47 (fails)
+     - -0.16 V
+   * - 11
+     - slow
+     - -51 % (reversed)
+     - 59 %
+     - 0.44 (fails)
+     - -1.00 V
+   * - 11
+     - fast
+     - -13 % (reversed)
+     - 57 %
+     - 0.26 (fails)
+     - -0.75 V
+
 6.1 Crossed corners
 -------------------
 

@@ -5,10 +5,13 @@
 1 Design Failures
 =================
 
-Each failure below was met in simulation while the first cut was built. The
-cause and the fix are given, and an open failure says so.
+Each failure below was met in simulation, sections 1.1 to 1.14 while the
+first cut was built and the later ones while the transmitter and receiver
+were redesigned and the receiver core was drawn. The cause and the fix are
+given, and an open failure says so.
 
-Every figure here comes from ngspice runs of the schematic. Those of 1.1 to
+The figures of sections 1.1 to 1.14 come from ngspice runs of the
+schematic. Those of 1.1 to
 1.4, 1.13 and the transmitter delay and blanking width of 1.11 come from
 block decks of the transmitter or receiver cells that are not kept in the
 repository. The supply currents of 1.5 come from the supply bench at
@@ -16,7 +19,9 @@ commits 35d62ba and b36ea01, the edge times and error counts of 1.11 from
 the delay and prbs7 benches on the working tree between commits 3d3f6df
 and 68ea414, and the figures of 1.7, 1.9,
 1.10 and 1.14 from the channel benches at the commit that each note names
-or, where none is named, at the commit that made the fix.
+or, where none is named, at the commit that made the fix. From section
+1.15 on, each note names its run, and runs from section 1.21 on simulate
+the receiver core extracted from its layout unless they say otherwise.
 
 1.1 Reverse phase late and too long
 -----------------------------------
