@@ -24,15 +24,15 @@ test: stimuli
 	$(PYTHON) -m pytest -q tests
 
 # main job: PRBS7 at 500 Mb/s, typical corner
-prbs7: stimuli
+prbs7: stimuli layout
 	signoff sim $(CONFIG) prbs7 --corner tt
 
 # whole sign-off
-signoff: stimuli
+signoff: stimuli layout
 	signoff run $(CONFIG)
 
 # counter bench at delay codes 00 and 11, slow and fast corners (outside CI)
-counter-codes: stimuli
+counter-codes: stimuli layout
 	mkdir -p build/records
 	signoff sim $(CONFIG) counter --corner slow,fast --at code1=0 --at code0=0 \
 		| tee build/records/counter_code00.txt
@@ -44,7 +44,7 @@ CROSSED         := signoff/crossed/altispan_crossed.toml
 CROSSED_CORNERS := fast_hot_low,fast_wcs,slow_bcs,slow_cold_bcs
 CROSSED_BENCHES := counter delay schmitt core por
 
-crossed: stimuli
+crossed: stimuli layout
 	mkdir -p build/records
 	for bench in $(CROSSED_BENCHES); do \
 		signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) --samples 0 \
