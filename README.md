@@ -29,8 +29,10 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The table gives each row of the specification at the four corners, from the
-run of `.ci/run` on a clean clone of commit 68b0051 (sign-off of
-altispan.toml: every failing row listed; rx_core.toml: SIGNOFF PASS). The
+run of `.ci/run` on a clean clone of commit 68b0051. The run on a clean
+clone of commit 92474d3, with the pending list in its present form, gave the
+same figures and the verdicts SIGNOFF OPEN for altispan.toml and SIGNOFF
+PASS for rx_core.toml. The
 receiver core is simulated from the C-only extraction of its layout, and the
 transmitter and rx_por from their schematics. Every row that is not met is
 listed in `signoff/pending` with its figure. A dash is a corner at which the
