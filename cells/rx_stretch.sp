@@ -43,15 +43,16 @@ XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; hold
 * other way with the oxide, and it falls away once ramp is below the NMOS
 * threshold, so W_b ends sooner at slow_cold.
 XMfill     ramp    state   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; refills the timer within 0.3 ns
-XRtime     blank_n ramp    gnd    rppd w=1u    l=15u  ; 3.9 kOhm, W_b 1.15 ns at typical when extracted
+XRtime     blank_n ramp    gnd    rppd w=1u    l=13u  ; 3.4 kOhm, W_b near 0.9 ns at typical when extracted
 XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=13.2u l=1u ng=2  ; about 200 fF above threshold
 
 * threshold detector
-* The first inverter is skewed low so that its trip point rises at slow_cold,
-* which offsets part of its own lag there, where both devices at the trip
-* point are below threshold. XMkick makes the crossing regenerative.
-XMdet_p    ramp_n  ramp    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; trip point 0.3 to 0.37 vdd
-XMdet_n    ramp_n  ramp    gnd    gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; trip point 0.3 to 0.37 vdd
+* The first inverter reads the falling ramp near 0.4 vdd (0.44 vdd at fast,
+* 0.38 vdd at slow_cold in a run of the stretcher alone). A lower trip point
+* left the ramp creeping past the capacitor's knee at the slow corners and
+* stretched W_b there. XMkick makes the crossing regenerative.
+XMdet_p    ramp_n  ramp    vdd    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; trip point near 0.4 vdd
+XMdet_n    ramp_n  ramp    gnd    gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; trip point near 0.4 vdd
 XMdone_np  done_n  ramp_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; low trip point
 XMdone_nn  done_n  ramp_n  gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; low trip point
 XMkick     ramp_n  done_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; regenerates ramp_n, loses to XMdet_n
