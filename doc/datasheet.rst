@@ -126,7 +126,11 @@ spread of W_b that an rppd and cap_cmim timer would have. While either
 blanking pulse runs, series switches cut the source of both input devices
 and pull-ups (ST_H) or pull-downs (ST_L) hold both at rest. This blanks the
 other Schmitt against the counter lobe and clears the one that fired, so no
-Schmitt stays fired past its own blanking. ST_H sets the output latch and
+Schmitt stays fired past its own blanking. ST_L's firing also holds ST_H at
+rest through an inverter beside ST_L's output stage, one stage before its
+blanking arrives, because at slow_cold the counter lobe that follows a
+falling edge crosses ST_H's threshold before blank_l reaches it. ST_H sets
+the output latch and
 ST_L resets it. rx_por holds both Schmitts at rest and the latch reset
 until VDD_RX has reached its level and V_mid and the gate bias have
 settled.
@@ -173,20 +177,24 @@ by ``doc/plots/counter_edges.py`` from the bench's waveform file.
 
 .. image:: plots/counter_tt.png
 
-The channel meets every row of the specification that is built at tt and
-fast, and the start-up row at every corner. At slow and slow_cold ST_L fires
-about 0.45 ns after E crosses its threshold and the blanking then outlasts
-the next lobe 2 ns later, so PRBS7 and the common-mode rows lose edges
-there. The coil current also passes zero after the reverse phase, by up to
-22 % of the peak. The design failures, sections 1.21 to 1.25, give what is
-known of the causes.
+The channel meets the rows of PRBS7, delay, pulse-width distortion,
+common-mode transients (50 and 130 kV/us), counter pulses and start-up at
+all four corners, and the delay bench loses no edge in any of 10 mismatch
+samples at slow_cold (full sign-off run of commit 31525fe). The margins are
+thin at the slow corners: ST_H and ST_L fire 0.46 to 0.52 ns after E
+crosses V_mid +/- 0.1 V there, and the blanking of one edge ends only 0.08
+to 0.22 ns before the lobe of an edge 2 ns later crosses. The transmitter
+misses two rows: at slow its reverse does not reach the bridge and t1
+falls to -0.66 V, and at the other corners the coil current passes zero
+after the reverse phase by up to 22 % of the peak. The design failures,
+sections 1.21 to 1.28, give the causes.
 
 4.1 Layout of the receiver core
 -------------------------------
 
 rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
 checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
-holds 22,231 um2 with 861 fF of extracted wiring (run of commit 68b0051).
+holds 22,809 um2 with 893 fF of extracted wiring (run of commit 31525fe).
 The front end lies at the bottom with E on the vertical axis, the Schmitt
 pair at the top with its V_t resistors against the axis and dummies at the
 array ends, and the two stretchers on either side, ST_L's mirrored, with
@@ -349,7 +357,7 @@ plan's 30 ps (design failures, sections 1.22 and 1.24).
 6.1 Crossed corners
 -------------------
 
-Each block's shortest bench was run by ``make crossed`` at commit 4299ae1
+Each block's shortest bench was run by ``make crossed`` at commit 31525fe
 (receiver core extracted) at four corners that the locked set does not
 hold. Slow transistors when cold are the locked corner slow_cold itself.
 The crossed corners are listed below, each with k and VDD_TX as given.
@@ -422,43 +430,52 @@ ramp. A figure that misses its row or the plan's target is marked "fails".
      - -0.67 V (fails)
      - -0.46 V
    * - False and missed edges, counter bench
-     - 0, 0
+     - 2, 2 (fails)
      - 0, 0
      - 0, 0
      - 0, 0
    * - Delay bench
-     - 0 errors, 1.39 ns, 43 ps
-     - 0 errors, 0.95 ns, 33 ps
-     - 1 error (fails)
-     - 1 error (fails)
+     - 5 errors (fails)
+     - 4 errors (fails)
+     - 0 errors, 2.15 ns, 155 ps
+     - 0 errors, 1.89 ns, 142 ps
    * - W_b of ST_H
-     - 1.12 ns
-     - 1.11 ns
-     - n.m.
-     - n.m.
+     - 0.92 ns
+     - 0.91 ns
+     - 1.10 ns
+     - 1.15 ns
    * - Core bench errors
      - 0
      - 0
-     - 4 (fails)
-     - 3 (fails)
+     - 0
+     - 0
    * - V_t of ST_H and ST_L
-     - 63 and 42 mV (fails)
-     - 79 and 48 mV (fails)
-     - 101 and 94 mV
-     - 132 and 130 mV (fails)
+     - 71 and 48 mV (fails)
+     - 87 and 56 mV (fails)
+     - 107 and 100 mV
+     - 135 and 133 mV (fails)
    * - Reset release on the 1 us ramp
      - 0.52 V
      - 0.99 V
      - 0.93 V
-     - 1.08 V
+     - aborted (fails)
 
 The transmitter's reverse window is set by an rppd and cap_cmim timer
 against gate delays. With bcs passives the window is too short to pass the
 P taper, so no reverse reaches the bridge and the slope ratio falls below 1,
 and with wcs passives and fast transistors it is too long and the current
-passes zero by 44 %. The receiver loses an edge with slow transistors and
-bcs passives for the reason it does at slow, and its thresholds follow the
-device thresholds, so they fall below 80 mV with fast transistors. These
-cases are listed in ``signoff/pending`` and in the design failures, section
-1.26. The channel with the transmitter die at the opposite process corner is
+passes zero by 44 %. The transmitter has not changed since commit 4299ae1,
+and its figures in this run equal those of the run there. The receiver, with
+the shorter blanking of design failures section 1.27, now passes the delay
+and core benches with slow transistors and bcs passives, where it lost
+edges at commit 4299ae1. With fast transistors its blanking of 0.9 ns no
+longer covers the tail that the transmitter leaves without a reverse
+(fast_hot_low) or with a current that passes zero by 44 % (fast_wcs), so
+the delay bench loses 5 and 4 edges there and the counter bench 2 at
+fast_hot_low. Its thresholds follow the device thresholds, so they fall
+below 80 mV with fast transistors. The reset bench at slow_cold_bcs aborted
+with a time step too small on rx_por's timer node at 1.04 us, during the
+slow ramp, so its release was not measured there (1.08 V at commit
+4299ae1, with the same rx_por). These cases are listed in
+``signoff/pending`` and in the design failures, sections 1.26 and 1.28. The channel with the transmitter die at the opposite process corner is
 the crossing bench of the CI run (README).

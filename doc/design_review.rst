@@ -166,12 +166,16 @@ covers it.
        0.29 V lobe, so blank_h ends 3.43 ns after the first edge and the
        next lobe is above threshold for only 0.1 ns after that.
      - serious
-     - Partly fixed. The timer resistor was shortened and the output
-       stages of both Schmitts were resized for the extracted core (design
-       failures, sections 1.21 and 1.23), so the core bench has no error at
-       any corner. ST_L still fires about 0.45 ns after E crosses its
-       threshold at slow and slow_cold, and the delay bench still loses
-       edges there (listed).
+     - Fixed for the locked corners. The timer reads its ramp higher, its
+       resistor is shorter, the Schmitt resets are stronger so the fire
+       pulse ends within W_b, and ST_H is held from ST_L's firing before
+       blank_l arrives (design failures, section 1.27). The full sign-off
+       run of commit 31525fe loses no edge in PRBS7, CMTI and the delay
+       bench at any corner. ST_H and ST_L still fire 0.46 to 0.52 ns after
+       E crosses V_mid +/- 0.1 V at the slow corners, the blanking ends
+       only 0.08 ns before the next lobe at slow_cold, and the crossing
+       bench at fast loses edges on the slow transmitter's tail (section
+       1.28); both listed.
      - delay, prbs7 and crossing benches at slow and slow_cold; core_errors
        of the drawn core at every corner.
    * - 16

@@ -127,7 +127,8 @@ and the delay bench fail there. The transmitter takes about 2.4 ns from IN
 to the bridge at the slow corner, and the blanking pulse of the receiver is
 1.6 ns long there against 1.2 ns at typical, with about 0.3 ns to re-arm.
 A timer resistor 15 % shorter was tried and made the slow corner worse
-(61 errors against 50), so it was put back. This failure is open.
+(61 errors against 50), so it was put back. Closed by the changes of
+section 1.27.
 
 1.12 Bridge nodes beyond the rails
 ----------------------------------
@@ -330,9 +331,8 @@ right way. An NMOS in ST_H's input stack driven from ST_L's first output
 stage removed the refire, but its load made ST_L fire about 0.1 ns later
 and held blank_l longer, so the delay bench lost the next edge at
 slow_cold. Runs on the working tree of the receiver's branch at commit
-05343dc, none of which was taken. A hold that ends with the fire pulse,
-not with the blanking, or a faster reset of ST_L's first output stage is
-the next step. This failure is open.
+05343dc, none of which was taken. Closed by the early hold of ST_H in
+section 1.27, which takes no load off ST_L's first output stage.
 
 1.26 Reverse window and thresholds at the crossed corners
 ---------------------------------------------------------
@@ -348,3 +348,63 @@ the peak and t2 falls to -0.66 V. The receiver's thresholds follow the
 device thresholds, 63 and 42 mV at fast_hot_low against 80 to 110 mV, and
 the receiver reset lets go at 0.52 V on the 1 us ramp there. No block was
 mended for these cases in this work; they are listed.
+
+1.27 Edges lost at the slow corners on the extracted core
+---------------------------------------------------------
+
+In the CI run of commit 68b0051 the channel lost edges at slow and
+slow_cold: PRBS7 17 and 27 errors, CMTI 19 and 25, the delay bench 1 and 5.
+The delay bench's waveforms at slow_cold showed the cause. ST_L fired
+0.51 ns after E crossed its threshold and the blanking then lasted 1.47 ns,
+so blank_l of a falling edge let go 0.14 ns after the lobe of the rising
+edge 2 ns later had crossed ST_H's threshold, and ST_H fired 0.7 ns late or
+not at all. The fire pulse itself lasted 1.14 ns at slow_cold, because the
+reset devices of both Schmitts were minimal, and the stretcher holds blank
+while its fire input is low, so a shorter timer alone could not end the
+blanking sooner.
+
+Four changes fixed it. The stretcher's first detector PMOS went from 1 to
+2 um, so the falling ramp is read near 0.4 vdd. The reset devices of the
+Schmitt outputs were doubled (XMH8, XMH9, XML7, XML9, XML12), which ends
+the fire pulse within W_b (0.77 to 0.82 ns at slow_cold in a scratch run).
+The timer resistor went from 15 to 13 um. The shorter blanking exposed the
+ST_H refire of section 1.25 on more edges, so XMH11 now holds ST_H's first
+stage from hold_h_n, an inverter beside ST_L's output stage that switches
+with fire_l_n. A first version drove XMH11 from fire_l_n itself; the wire
+across the Schmitt pair added 12 fF to fire_l_n, delayed ST_L's blanking by
+0.05 ns and put back 3 errors at slow_cold, so the hold got its own
+inverter. The full sign-off run of commit 31525fe then gave 0 errors in
+PRBS7, CMTI at 50 and 130 kV/us and the delay bench at all four corners,
+tpd 1.32, 2.05, 1.79 and 0.97 ns, 0 errors in all 10 mismatch samples at
+slow_cold, and W_b from 0.78 ns at fast to 1.27 ns at slow_cold. A timer
+capacitor made of a PMOS gate, whose capacitance sets in later at the slow
+corners, lowered the spread of W_b from 1.52 to 1.41 in runs of the
+stretcher alone and was not taken: it would have moved the timer row of
+the layout into an n-well for about 0.07 ns at slow_cold. The runs before
+the full run were scratch copies of the extracted netlists of the working
+tree, outside CI.
+
+1.28 The slow transmitter's tail at the fast receiver
+-----------------------------------------------------
+
+With the blanking of section 1.27 the crossing bench at fast, with the
+receiver at ff and the transmitter at ss, lost 9 of 10 edges in the full
+run of commit 31525fe, where it had lost none before. The ss transmitter's
+reverse does not reach the bridge, so its coil current ends in a
+freewheel tail with a time constant near 0.3 ns, and E stays above ST_H's
+threshold for about 1.2 ns after ST_L fires, while the fast receiver
+blanks for 0.78 ns. Three changes were tried on scratch copies of the
+extracted netlists of commit 31525fe, and none was taken. A timer resistor
+of 15 um cleared the crossing bench at fast but lost an edge in the delay
+bench at slow_cold, and one of 14 um passed the delay bench at slow_cold
+while the crossing run at fast aborted with a time step too small at
+13.7 ns, in the supply ramp. A freewheel resistor of 25 Ohm instead of
+6.5 cleared the crossing bench at fast but took the bridge node to -0.68 V
+at tt and -0.86 V at slow_cold, and one of 15 Ohm left 1 error. Blanking
+that is held on while the opposite Schmitt's first stage is still active,
+with that Schmitt's output held instead of its input, grew W_b to 4.1 ns at
+tt and lost 8 edges there, because dl falls only through the small trip
+current once E is back. A transmitter whose reverse reaches the bridge at
+ss (sections 1.17, 1.22 and 1.24), or a blanking end that follows E through
+a detector that recovers within about 0.1 ns, is needed. This failure is
+open.

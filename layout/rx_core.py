@@ -636,10 +636,11 @@ def schmitt_half(side, devices, finger_n, finger_p):
     for net in SHARED:
         channel.reach(net, 0.0)
     pins = {net: (0.0, channel.tracks[net]) for net in SHARED}
-    for index, net in enumerate(spec["ports"]):
+    ports = [net for net in spec["ports"] if net in channel.tracks]
+    for index, net in enumerate(ports):
         pins[net] = (rows_x - 1.0 - PICKUP * index, channel.tracks[net])
         channel.reach(net, pins[net][0])
-    assert pins[spec["ports"][-1]][0] > cap_x - CAP_GAP + 1.0, side
+    assert pins[ports[-1]][0] > cap_x - CAP_GAP + 1.0, side
     channel.draw([lower, upper])
 
     # rails and well
