@@ -29,10 +29,8 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The table gives each row of the specification at the four corners, from the
-run of `.ci/run` on a clean clone of commit 68b0051. The run on a clean
-clone of commit 92474d3, with the pending list in its present form, gave the
-same figures and the verdicts SIGNOFF OPEN for altispan.toml and SIGNOFF
-PASS for rx_core.toml. The
+run of `.ci/run` on a clean clone of commit 38a2a9e, which gave the verdicts
+SIGNOFF OPEN for altispan.toml and SIGNOFF PASS for rx_core.toml. The
 receiver core is simulated from the C-only extraction of its layout, and the
 transmitter and rx_por from their schematics. Every row that is not met is
 listed in `signoff/pending` with its figure. A dash is a corner at which the
@@ -42,14 +40,14 @@ not be measured because edges were lost.
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
 | function_typical, PRBS7 errors | 0 | 0 | - | - | - | met |
-| prbs7, PRBS7 errors | 0 | 0 | 17 | 27 | 0 | pending |
+| prbs7, PRBS7 errors | 0 | 0 | 0 | 0 | 0 | met |
 | counter_pulse, false edges | 0 | 0 | 0 | 0 | 0 | met |
 | counter_slope, rise over fall time | >= 1.0 | 1.55 | 1.07 | 1.66 | 1.31 | met |
-| tpd, propagation delay | <= 3 ns | 1.29 ns | n.m. | n.m. | 0.96 ns | pending |
-| pwd, pulse-width distortion | <= 300 ps | 51 ps | n.m. | n.m. | 26 ps | pending |
-| pwd_mismatch, 20 samples | <= 300 ps | 41 to 69 ps | - | - | - | met |
-| cmti, errors at 50 kV/us | 0 | 0 | 19 | 25 | 0 | pending |
-| cmti_130, errors at 130 kV/us (stretch) | 0 | 0 | 17 | 29 | 0 | printed |
+| tpd, propagation delay | <= 3 ns | 1.32 ns | 2.05 ns | 1.79 ns | 0.97 ns | met |
+| pwd, pulse-width distortion | <= 300 ps | 60 ps | 114 ps | 117 ps | 30 ps | met |
+| pwd_mismatch, 20 samples | <= 300 ps | 41 to 75 ps | - | - | - | met |
+| cmti, errors at 50 kV/us | 0 | 0 | 0 | 0 | 0 | met |
+| cmti_130, errors at 130 kV/us (stretch) | 0 | 0 | 0 | 0 | 0 | met |
 | supply_current, 1 Mb/s | <= 0.4 mA | 0.371 mA | - | - | - | met |
 | energy, 100 Mb/s PRBS7 (stretch) | <= 150 pJ/bit | 462 pJ/bit | - | - | - | printed |
 | startup, errors | 0 | 0 | 0 | 0 | 0 | met |
@@ -71,18 +69,19 @@ receiver is at ss, ss where it is at tt or ff).
 | opposite_current, share of the peak | <= 10 % | 13.8 % | 0.7 % | 21.8 % | 14.8 % | pending |
 | tx_latency_typical, tx_latency_slow | <= 0.9, 1.3 ns | 0.87 ns | 1.20 ns | 0.95 ns | - | met |
 | counter_missed, lost isolated edges | 0 | 0 | 0 | 0 | 0 | met |
-| delay_mismatch_slow_cold, 10 samples | 0 errors | - | - | 5 in each | - | pending |
-| crossing_errors | 0 | 0 | 1 | 9 | 0 | pending |
-| crossing_tpd | <= 3 ns | 1.39 ns | n.m. | n.m. | 1.10 ns | pending |
+| delay_mismatch_slow_cold, 10 samples | 0 errors | - | - | 0 in each | - | met |
+| crossing_errors | 0 | 0 | 0 | 0 | 9 | pending |
+| crossing_tpd | <= 3 ns | 1.42 ns | 1.85 ns | 1.61 ns | n.m. | pending |
 | startup_fired, errors from the second edge | 0 | 0 | - | - | - | met |
 | rx_core.toml core_errors, drawn core alone | 0 | 0 | 0 | 0 | 0 | met |
 
-The same run prints the blanking width W_b of the delay bench (1.15, 1.45,
-1.51 and 0.97 ns at tt, slow, slow_cold and fast for ST_H), the current left
+The same run prints the blanking width W_b of the delay bench (0.95, 1.21,
+1.27 and 0.79 ns at tt, slow, slow_cold and fast for ST_H), the current left
 after the reverse phase (32, 100, 10 and 36 % of the peak; at slow the
 reverse pulse does not reach the bridge) and the transmitter energy (913,
 681, 704 and 1147 pJ per edge). The drawn core passes DRC and LVS, holds
-22,231 um2 and 861 fF of wiring, and its planted layout fault is caught.
+22,809 um2 and 893 fF of wiring, and its two planted faults, one in the
+layout and one in the wiring of ST_H's early hold, are caught.
 
 ## Commands
 
@@ -107,26 +106,27 @@ The project needs the `signoff` tool. `signoff/altispan.toml` runs every
 bench at every corner and judges each figure against the locked limits, with
 the receiver core simulated from its extraction. `signoff/rx_core.toml`
 checks the drawn core alone: DRC, LVS, C-only extraction, the core bench
-and the planted layout fault. The last line of each run is the verdict, and
+and its two planted faults. The last line of each run is the verdict, and
 only SIGNOFF PASS is signed off. Everything that fails is on the pending
 list, `signoff/pending`, which CI prints. The continuous integration script
 is `.ci/run`.
 
-The run of commit 68b0051 took 27 minutes on 8 cores and about 182 CPU
-minutes in all, more than the 160 aimed at (listed). The analysis time that
-ngspice printed for each bench is given below, as the longest single run and
-the sum over the bench's runs.
+The run of commit 38a2a9e took 25 minutes on 8 cores and 168 CPU minutes
+in all, more than the 160 aimed at (listed). The analysis time that ngspice
+printed for each bench is given below, as the longest single run and the sum
+over the bench's runs.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| prbs7 | 4 | 518 s | 1916 s |
-| cmti (50 and 130 kV/us) | 8 | 546 s | 3950 s |
-| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 111 s | 3193 s |
-| counter | 4 | 63 s | 238 s |
-| crossing | 4 | 90 s | 335 s |
-| supply | 1 | 61 s | 61 s |
-| energy | 1 | 492 s | 492 s |
-| startup | 4 | 77 s | 292 s |
+| prbs7 | 4 | 537 s | 1942 s |
+| cmti (50 and 130 kV/us) | 8 | 493 s | 3511 s |
+| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 125 s | 3111 s |
+| counter | 4 | 65 s | 249 s |
+| crossing | 4 | 92 s | 336 s |
+| supply | 1 | 53 s | 53 s |
+| energy | 1 | 486 s | 486 s |
+| startup and startup_fired | 5 | 78 s | 367 s |
+| planted circuit fault | | | 168 s |
 | rx_core.toml, whole | | | 1 min of wall time |
 
 ## Layout of the repository
