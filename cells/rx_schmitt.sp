@@ -34,12 +34,18 @@ XRHg     gbh      gh       gnd   rppd      w=0.5u  l=288u  ; 150 kOhm, 35 ns wit
 XCHc     e        gh             cap_cmim  w=11.5u l=11.5u ; 200 fF, passes 0.8 of E
 
 * input, load and hold
+* blank_l_n reaches ST_H two stages after ST_L fires, which with slow
+* transistors is after the counter lobe has crossed ST_H's threshold. XMH11
+* holds dh from hold_h_n, an inverter beside ST_L's output stage that
+* switches with fire_l_n and carries only the wire across the pair. ST_L
+* needs no such hold: ST_H fires sooner, so blank_h is there first.
 XMH1     dh       gh       sh1   gnd  sg13_lv_nmos w=4u    l=0.13u ng=2
 XMH2     sh1      blank_h_n sh2  gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; small drop when firing
 XMH3     sh2      blank_l_n gnd  gnd  sg13_lv_nmos w=4u    l=0.13u ng=2
 XMH4     dh       pbias    vdd   vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2  ; trip current, same as the replica
 XMH5     dh       blank_h_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; clears
 XMH6     dh       blank_l_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; holds against the counter lobe
+XMH11    dh       hold_h_n vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; holds from ST_L's firing, before blank_l
 
 * output
 XMH7     fh       dh       vdd   vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  ; firing edge, high trip point, 0.45 ns t_d at slow
@@ -79,5 +85,7 @@ XML11    fl       fl_n     vdd   vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  ; firin
 XML12    fl       fl_n     gnd   gnd  sg13_lv_nmos w=1u    l=0.13u ng=1  ; reset, ends the fire pulse within W_b
 XML9     fire_l_n fl       vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; reset, ends the fire pulse within W_b
 XML10    fire_l_n fl       gnd   gnd  sg13_lv_nmos w=6u    l=0.13u ng=3  ; firing edge into 50 fF, 2 um fingers
+XML13    hold_h_n fl       vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; reset only
+XML14    hold_h_n fl       gnd   gnd  sg13_lv_nmos w=1u    l=0.13u ng=1  ; drives XMH11 across the pair, off fire_l_n
 
 .ends rx_schmitt

@@ -126,11 +126,7 @@ spread of W_b that an rppd and cap_cmim timer would have. While either
 blanking pulse runs, series switches cut the source of both input devices
 and pull-ups (ST_H) or pull-downs (ST_L) hold both at rest. This blanks the
 other Schmitt against the counter lobe and clears the one that fired, so no
-Schmitt stays fired past its own blanking. ST_L's firing also holds ST_H at
-rest through an inverter beside ST_L's output stage, one stage before its
-blanking arrives, because at slow_cold the counter lobe that follows a
-falling edge crosses ST_H's threshold before blank_l reaches it. ST_H sets
-the output latch and
+Schmitt stays fired past its own blanking. ST_H sets the output latch and
 ST_L resets it. rx_por holds both Schmitts at rest and the latch reset
 until VDD_RX has reached its level and V_mid and the gate bias have
 settled.
@@ -180,21 +176,22 @@ by ``doc/plots/counter_edges.py`` from the bench's waveform file.
 The channel meets the rows of PRBS7, delay, pulse-width distortion,
 common-mode transients (50 and 130 kV/us), counter pulses and start-up at
 all four corners, and the delay bench loses no edge in any of 10 mismatch
-samples at slow_cold (full sign-off run of commit 31525fe). The margins are
-thin at the slow corners: ST_H and ST_L fire 0.46 to 0.52 ns after E
-crosses V_mid +/- 0.1 V there, and the blanking of one edge ends only 0.08
-to 0.22 ns before the lobe of an edge 2 ns later crosses. The transmitter
-misses two rows: at slow its reverse does not reach the bridge and t1
-falls to -0.66 V, and at the other corners the coil current passes zero
-after the reverse phase by up to 22 % of the peak. The design failures,
-sections 1.21 to 1.28, give the causes.
+samples at slow_cold (full sign-off run of commit 919b421). The margins are
+thin at the slow corners: ST_H and ST_L fire 0.41 to 0.47 ns after E
+crosses V_mid +/- 0.1 V there, and the blanking of one edge ends 0.16 to
+0.29 ns before the lobe of an edge 2 ns later crosses (delay bench
+waveforms of the same netlist). The transmitter misses two rows: at slow
+its reverse does not reach the bridge and t1 falls to -0.66 V, and at the
+other corners the coil current passes zero after the reverse phase by up
+to 22 % of the peak. The design failures, sections 1.21 to 1.28, give the
+causes.
 
 4.1 Layout of the receiver core
 -------------------------------
 
 rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
 checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
-holds 22,809 um2 with 893 fF of extracted wiring (run of commit 31525fe).
+holds 22,662 um2 with 876 fF of extracted wiring (run of commit 919b421).
 The front end lies at the bottom with E on the vertical axis, the Schmitt
 pair at the top with its V_t resistors against the axis and dummies at the
 array ends, and the two stretchers on either side, ST_L's mirrored, with

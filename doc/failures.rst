@@ -331,8 +331,8 @@ right way. An NMOS in ST_H's input stack driven from ST_L's first output
 stage removed the refire, but its load made ST_L fire about 0.1 ns later
 and held blank_l longer, so the delay bench lost the next edge at
 slow_cold. Runs on the working tree of the receiver's branch at commit
-05343dc, none of which was taken. Closed by the early hold of ST_H in
-section 1.27, which takes no load off ST_L's first output stage.
+05343dc, none of which was taken. Closed by the faster output stages of
+section 1.27, with which blank_l_n reaches ST_H in time.
 
 1.26 Reverse window and thresholds at the crossed corners
 ---------------------------------------------------------
@@ -368,21 +368,31 @@ Four changes fixed it. The stretcher's first detector PMOS went from 1 to
 Schmitt outputs were doubled (XMH8, XMH9, XML7, XML9, XML12), which ends
 the fire pulse within W_b (0.77 to 0.82 ns at slow_cold in a scratch run).
 The timer resistor went from 15 to 13 um. The shorter blanking exposed the
-ST_H refire of section 1.25 on more edges, so XMH11 now holds ST_H's first
-stage from hold_h_n, an inverter beside ST_L's output stage that switches
-with fire_l_n. A first version drove XMH11 from fire_l_n itself; the wire
-across the Schmitt pair added 12 fF to fire_l_n, delayed ST_L's blanking by
-0.05 ns and put back 3 errors at slow_cold, so the hold got its own
-inverter. The full sign-off run of commit 31525fe then gave 0 errors in
+ST_H refire of section 1.25 on more edges (4 errors in the core bench at
+slow_cold), which an early hold of ST_H from ST_L's output stage removed
+for a first full run at commit 31525fe (0 errors in PRBS7, CMTI and the
+delay bench at every corner, tpd 1.79 ns and 0.08 ns between the end of
+one blanking and the next lobe at slow_cold). The firing devices of both
+Schmitt outputs were then made larger (XMH7 3 to 4 um, XMH10 3 to 6 um,
+XML8 3 to 4.5 um, XML11 2 to 4 um, XML10 3 to 6 um), which brought the
+firing delay at slow_cold from 0.46 and 0.50 ns to 0.41 and 0.45 ns and
+blank_l_n to ST_H before the counter lobe, so the early hold no longer
+changed any waveform of the delay and core benches and was taken out.
+A first version of that hold, driven from fire_l_n itself across the
+Schmitt pair, had added 12 fF to fire_l_n and put back 3 errors at
+slow_cold. A timer capacitor made of a PMOS gate, whose capacitance sets in
+later at the slow corners, lowered the spread of W_b from 1.52 to 1.41 in
+runs of the stretcher alone and was not taken: it would have moved the
+timer row of the layout into an n-well for about 0.07 ns at slow_cold. The
+runs before the full runs were scratch copies of the extracted netlists,
+outside CI. The full sign-off run of commit 919b421 then gave 0 errors in
 PRBS7, CMTI at 50 and 130 kV/us and the delay bench at all four corners,
-tpd 1.32, 2.05, 1.79 and 0.97 ns, 0 errors in all 10 mismatch samples at
-slow_cold, and W_b from 0.78 ns at fast to 1.27 ns at slow_cold. A timer
-capacitor made of a PMOS gate, whose capacitance sets in later at the slow
-corners, lowered the spread of W_b from 1.52 to 1.41 in runs of the
-stretcher alone and was not taken: it would have moved the timer row of
-the layout into an n-well for about 0.07 ns at slow_cold. The runs before
-the full run were scratch copies of the extracted netlists of the working
-tree, outside CI.
+tpd 1.27, 1.98, 1.72 and 0.94 ns, pwd 17 to 114 ps, 0 errors in all 10
+mismatch samples at slow_cold, and W_b from 0.78 ns at fast to 1.27 ns at
+slow_cold. In the delay bench's waveforms of that netlist the Schmitts
+fire 0.41 to 0.47 ns after E crosses V_mid +/- 0.1 V at the slow corners,
+and a blanking ends 0.16 to 0.29 ns before the lobe of an edge 2 ns later
+crosses.
 
 1.28 The slow transmitter's tail at the fast receiver
 -----------------------------------------------------
@@ -406,5 +416,6 @@ with that Schmitt's output held instead of its input, grew W_b to 4.1 ns at
 tt and lost 8 edges there, because dl falls only through the small trip
 current once E is back. A transmitter whose reverse reaches the bridge at
 ss (sections 1.17, 1.22 and 1.24), or a blanking end that follows E through
-a detector that recovers within about 0.1 ns, is needed. This failure is
-open.
+a detector that recovers within about 0.1 ns, is needed. With the faster
+Schmitt outputs of commit 919b421 the crossing bench at fast loses 15
+edges. This failure is open.

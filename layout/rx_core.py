@@ -69,6 +69,11 @@ class Device:
         return float(self.values[key].rstrip("u"))
 
 
+def read_ports(cell):
+    text = re.sub(r"\n\+", " ", open(f"cells/{cell}.sp").read())
+    return re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
+
+
 def read_devices(cell):
     text = open(f"cells/{cell}.sp").read()
     text = re.sub(r"\n\+", " ", text)
@@ -519,10 +524,10 @@ CAP_GAP  = 3.0
 HALVES = {
     "high": {"prefix": "H", "bias": ["XMpref", "XMpbias", "XCpbias"],
              "nmos": ["XMHr", "XMH1"], "pmos": ["XMHrs", "XMH4"],
-             "ports": ["fire_h_n", "blank_h_n", "blank_l_n"]},
+             "ports": ["fire_h_n", "blank_h_n", "blank_l_n", "hold_h_n"]},
     "low":  {"prefix": "L", "bias": ["XRbias", "XMbias", "XCnbias"],
              "nmos": ["XMLrs", "XML4"], "pmos": ["XMLr", "XML1"],
-             "ports": ["fire_l_n", "blank_h", "blank_l"]},
+             "ports": ["fire_l_n", "blank_h", "blank_l", "hold_h_n"]},
 }
 
 
@@ -631,16 +636,19 @@ def schmitt_half(side, devices, finger_n, finger_p):
     for net in SHARED:
         channel.reach(net, 0.0)
     pins = {net: (0.0, channel.tracks[net]) for net in SHARED}
-    for index, net in enumerate(spec["ports"]):
+    ports = [net for net in spec["ports"] if net in channel.tracks]
+    for index, net in enumerate(ports):
         pins[net] = (rows_x - 1.0 - PICKUP * index, channel.tracks[net])
         channel.reach(net, pins[net][0])
-    assert pins[spec["ports"][-1]][0] > cap_x - CAP_GAP + 1.0, side
+    assert pins[ports[-1]][0] > cap_x - CAP_GAP + 1.0, side
     channel.draw([lower, upper])
 
     # rails and well
     gnd_y = lower.rail(0.0, edge)
     box(cell, "nwell", rows_x - 0.90, upper.y(upper.finger + 0.60), rows_right + 0.30, upper.y(-TAP_GAP - RAIL - 0.30))
-    return Block(cell, 0.0, edge, gnd_y, vdd_y, pins, vdd_x=rows_right - 1.0), names
+    half = Block(cell, 0.0, edge, gnd_y, vdd_y, pins, vdd_x=rows_right - 1.0)
+    half.tracks_top = channel.top
+    return half, names
 
 
 def draw_schmitt():
@@ -651,15 +659,18 @@ def draw_schmitt():
     used = []
     pins = {}
     edges = {}
+    tops = []
 
     # ST_H mirrored to the left of E, ST_L to the right
     for side, sign in (("high", -1), ("low", 1)):
         half, names = schmitt_half(side, devices, finger_n, finger_p)
         used += names
+        tops.append(half.tracks_top)
         trans = pya.DTrans(pya.DTrans.M90 if sign < 0 else pya.DTrans.R0, pya.DVector(0, 0))
         cell.insert(pya.DCellInstArray(half.cell.cell_index(), trans))
         for net, (x, y) in half.pins.items():
-            pins[net] = (sign * x, y)
+            spot = (sign * x, y)
+            pins[net if pins.get(net, spot) == spot else f"{net}@{side}"] = spot
         edges[side] = sign * half.right
         gnd_y = half.gnd_y
         if sign < 0:
@@ -667,11 +678,20 @@ def draw_schmitt():
     missing = set(devices) - set(used)
     assert not missing and len(used) == len(set(used)), missing
 
+    # a net that both halves use, joined on metal4 over the tracks
+    link_y = max(tops) + 1.0
+    for net in [n for n in pins if "@" in n]:
+        ends = [pins[net], pins[net.split("@")[0]]]
+        for x, y in ends:
+            via(cell, x, y, 3, 4, flat=(3,))
+            wire(cell, "metal4", x, y, x, link_y, TRACK)
+        wire(cell, "metal4", ends[0][0], link_y, ends[1][0], link_y, TRACK)
+
     # port labels
     for net, (x, y) in pins.items():
-        if net != "nbias":
+        if net.split("@")[0] in read_ports("rx_schmitt"):
             pad(cell, "metal3", x, y, 0.30, TRACK)
-            label(cell, 3, x, y, net, size=0.2)
+            label(cell, 3, x, y, net.split("@")[0], size=0.2)
     box(cell, "metal1", -0.5, gnd_y - RAIL / 2, 0.5, gnd_y + RAIL / 2)
     label(cell, 1, 0.0, gnd_y, "gnd")
     return Block(cell, edges["high"], edges["low"], gnd_y, vdd_y, pins, vdd_x=vdd_x)
