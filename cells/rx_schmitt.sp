@@ -48,7 +48,7 @@ XMH6     dh       blank_l_n vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  ; holds
 XMH11    dh       hold_h_n vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; holds from ST_L's firing, before blank_l
 
 * output
-XMH7     fh       dh       vdd   vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  ; firing edge, high trip point, 0.45 ns t_d at slow
+XMH7     fh       dh       vdd   vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  ; firing edge, high trip point, t_d 0.46 ns at slow
 XMH8     fh       dh       gnd   gnd  sg13_lv_nmos w=1u    l=0.13u ng=1  ; reset, ends the fire pulse within W_b
 XMH9     fire_h_n fh       vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; reset, ends the fire pulse within W_b
 XMH10    fire_h_n fh       gnd   gnd  sg13_lv_nmos w=6u    l=0.13u ng=3  ; firing edge into 50 fF, 2 um fingers
@@ -80,7 +80,7 @@ XML6     dl       blank_h  gnd   gnd  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * alone pulls fire_l_n down late. A light inverter with a low trip point
 * restores the swing first, which makes three stages.
 XML7     fl_n     dl       vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; low trip point, reset within W_b
-XML8     fl_n     dl       gnd   gnd  sg13_lv_nmos w=4.5u  l=0.13u ng=3  ; firing edge, 0.46 ns t_d at slow
+XML8     fl_n     dl       gnd   gnd  sg13_lv_nmos w=4.5u  l=0.13u ng=3  ; firing edge, t_d 0.49 ns at slow
 XML11    fl       fl_n     vdd   vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  ; firing edge, drives XML10
 XML12    fl       fl_n     gnd   gnd  sg13_lv_nmos w=1u    l=0.13u ng=1  ; reset, ends the fire pulse within W_b
 XML9     fire_l_n fl       vdd   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; reset, ends the fire pulse within W_b

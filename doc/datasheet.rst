@@ -126,7 +126,11 @@ spread of W_b that an rppd and cap_cmim timer would have. While either
 blanking pulse runs, series switches cut the source of both input devices
 and pull-ups (ST_H) or pull-downs (ST_L) hold both at rest. This blanks the
 other Schmitt against the counter lobe and clears the one that fired, so no
-Schmitt stays fired past its own blanking. ST_H sets the output latch and
+Schmitt stays fired past its own blanking. ST_L's firing also holds ST_H at
+rest through an inverter beside ST_L's output stage, before its blanking
+arrives, because with slow transistors the counter spike that follows a
+falling edge can cross ST_H's threshold before blank_l reaches it. ST_H
+sets the output latch and
 ST_L resets it. rx_por holds both Schmitts at rest and the latch reset
 until VDD_RX has reached its level and V_mid and the gate bias have
 settled.
@@ -176,10 +180,10 @@ by ``doc/plots/counter_edges.py`` from the bench's waveform file.
 The channel meets the rows of PRBS7, delay, pulse-width distortion,
 common-mode transients (50 and 130 kV/us), counter pulses and start-up at
 all four corners, and the delay bench loses no edge in any of 10 mismatch
-samples at slow_cold (full sign-off run of commit 919b421). The margins are
-thin at the slow corners: ST_H and ST_L fire 0.41 to 0.47 ns after E
-crosses V_mid +/- 0.1 V there, and the blanking of one edge ends 0.16 to
-0.29 ns before the lobe of an edge 2 ns later crosses (delay bench
+samples at slow_cold (full sign-off run of commit a6f816a). The margins are
+thin at the slow corners: ST_H and ST_L fire 0.46 to 0.49 ns after E
+crosses V_mid +/- 0.1 V there, and the blanking of one edge ends 0.13 to
+0.25 ns before the lobe of an edge 2 ns later crosses (delay bench
 waveforms of the same netlist). The transmitter misses two rows: at slow
 its reverse does not reach the bridge and t1 falls to -0.66 V, and at the
 other corners the coil current passes zero after the reverse phase by up
@@ -191,7 +195,7 @@ causes.
 
 rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
 checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
-holds 22,662 um2 with 876 fF of extracted wiring (run of commit 919b421).
+holds 22,878 um2 with 898 fF of extracted wiring (run of commit a6f816a).
 The front end lies at the bottom with E on the vertical axis, the Schmitt
 pair at the top with its V_t resistors against the axis and dummies at the
 array ends, and the two stretchers on either side, ST_L's mirrored, with
@@ -354,7 +358,7 @@ plan's 30 ps (design failures, sections 1.22 and 1.24).
 6.1 Crossed corners
 -------------------
 
-Each block's shortest bench was run by ``make crossed`` at commit 31525fe
+Each block's shortest bench was run by ``make crossed`` at commit a6f816a
 (receiver core extracted) at four corners that the locked set does not
 hold. Slow transistors when cold are the locked corner slow_cold itself.
 The crossed corners are listed below, each with k and VDD_TX as given.
@@ -433,9 +437,9 @@ ramp. A figure that misses its row or the plan's target is marked "fails".
      - 0, 0
    * - Delay bench
      - 5 errors (fails)
-     - 4 errors (fails)
-     - 0 errors, 2.15 ns, 155 ps
-     - 0 errors, 1.89 ns, 142 ps
+     - 0 errors, 1.13 ns, 189 ps
+     - 0 errors, 2.12 ns, 147 ps
+     - 0 errors, 1.87 ns, 142 ps
    * - W_b of ST_H
      - 0.92 ns
      - 0.91 ns
@@ -447,15 +451,15 @@ ramp. A figure that misses its row or the plan's target is marked "fails".
      - 0
      - 0
    * - V_t of ST_H and ST_L
-     - 71 and 48 mV (fails)
-     - 87 and 56 mV (fails)
-     - 107 and 100 mV
-     - 135 and 133 mV (fails)
+     - 69 and 46 mV (fails)
+     - aborted (fails)
+     - 107 and 99 mV
+     - 136 and 133 mV (fails)
    * - Reset release on the 1 us ramp
      - 0.52 V
      - 0.99 V
      - 0.93 V
-     - aborted (fails)
+     - 1.08 V
 
 The transmitter's reverse window is set by an rppd and cap_cmim timer
 against gate delays. With bcs passives the window is too short to pass the
@@ -463,16 +467,15 @@ P taper, so no reverse reaches the bridge and the slope ratio falls below 1,
 and with wcs passives and fast transistors it is too long and the current
 passes zero by 44 %. The transmitter has not changed since commit 4299ae1,
 and its figures in this run equal those of the run there. The receiver, with
-the shorter blanking of design failures section 1.27, now passes the delay
-and core benches with slow transistors and bcs passives, where it lost
-edges at commit 4299ae1. With fast transistors its blanking of 0.9 ns no
-longer covers the tail that the transmitter leaves without a reverse
-(fast_hot_low) or with a current that passes zero by 44 % (fast_wcs), so
-the delay bench loses 5 and 4 edges there and the counter bench 2 at
-fast_hot_low. Its thresholds follow the device thresholds, so they fall
-below 80 mV with fast transistors. The reset bench at slow_cold_bcs aborted
-with a time step too small on rx_por's timer node at 1.04 us, during the
-slow ramp, so its release was not measured there (1.08 V at commit
-4299ae1, with the same rx_por). These cases are listed in
-``signoff/pending`` and in the design failures, sections 1.26 and 1.28. The channel with the transmitter die at the opposite process corner is
+the shorter blanking and faster Schmitts of design failures section 1.27,
+now passes the delay and core benches with slow transistors and bcs
+passives, where it lost edges at commit 4299ae1. At fast_hot_low its
+blanking of 0.9 ns no longer covers the tail that the transmitter leaves
+without a reverse, so the delay bench loses 5 edges and the counter bench
+2. Its thresholds follow the device thresholds, so they fall below 80 mV
+with fast transistors. The Schmitt bench at fast_wcs aborted with a time
+step too small on the front end's coupling capacitor at 105 ns, so its
+thresholds were not measured there (79 and 48 mV at commit 4299ae1). These
+cases are listed in ``signoff/pending`` and in the design failures,
+sections 1.26 and 1.28. The channel with the transmitter die at the opposite process corner is
 the crossing bench of the CI run (README).

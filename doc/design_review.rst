@@ -168,14 +168,15 @@ covers it.
      - serious
      - Fixed for the locked corners. The timer reads its ramp higher, its
        resistor is shorter, the Schmitt resets are stronger so the fire
-       pulse ends within W_b, and the firing devices of both Schmitt
-       outputs are larger (design failures, section 1.27). The full
-       sign-off run of commit 919b421 loses no edge in PRBS7, CMTI and the
-       delay bench at any corner. ST_H and ST_L still fire 0.41 to 0.47 ns
-       after E crosses V_mid +/- 0.1 V at the slow corners, a blanking ends
-       0.16 ns before the next lobe at slow_cold against the plan's 0.3 ns,
-       and the crossing bench at fast loses edges on the slow transmitter's
-       tail (section 1.28); listed.
+       pulse ends within W_b, the firing devices of both Schmitt outputs
+       are larger, and ST_H is held from ST_L's firing before blank_l
+       arrives (design failures, section 1.27). The full sign-off run
+       of commit a6f816a loses no edge in PRBS7, CMTI and the delay bench
+       at any corner. ST_H and ST_L still fire 0.46 to 0.49 ns after E
+       crosses V_mid +/- 0.1 V at the slow corners, a blanking ends 0.13 ns
+       before the next lobe at slow_cold against the plan's 0.3 ns, and the
+       crossing bench at fast loses edges on the slow transmitter's tail
+       (section 1.28); listed.
      - delay, prbs7 and crossing benches at slow and slow_cold; core_errors
        of the drawn core at every corner.
    * - 16

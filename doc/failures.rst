@@ -377,7 +377,11 @@ Schmitt outputs were then made larger (XMH7 3 to 4 um, XMH10 3 to 6 um,
 XML8 3 to 4.5 um, XML11 2 to 4 um, XML10 3 to 6 um), which brought the
 firing delay at slow_cold from 0.46 and 0.50 ns to 0.41 and 0.45 ns and
 blank_l_n to ST_H before the counter lobe, so the early hold no longer
-changed any waveform of the delay and core benches and was taken out.
+changed any waveform of the delay and core benches at the locked corners
+and was taken out at commit 919b421. The crossed-corner runs of that commit
+then lost 4 and 3 edges in the core bench with slow transistors and bcs
+passives, where ST_H refired on the counter spike, and a scratch run with
+the hold put back lost none, so it was restored at commit a6f816a.
 A first version of that hold, driven from fire_l_n itself across the
 Schmitt pair, had added 12 fF to fire_l_n and put back 3 errors at
 slow_cold. A timer capacitor made of a PMOS gate, whose capacitance sets in
@@ -385,14 +389,14 @@ later at the slow corners, lowered the spread of W_b from 1.52 to 1.41 in
 runs of the stretcher alone and was not taken: it would have moved the
 timer row of the layout into an n-well for about 0.07 ns at slow_cold. The
 runs before the full runs were scratch copies of the extracted netlists,
-outside CI. The full sign-off run of commit 919b421 then gave 0 errors in
+outside CI. The full sign-off run of commit a6f816a then gave 0 errors in
 PRBS7, CMTI at 50 and 130 kV/us and the delay bench at all four corners,
-tpd 1.27, 1.98, 1.72 and 0.94 ns, pwd 17 to 114 ps, 0 errors in all 10
+tpd 1.28, 2.00, 1.75 and 0.95 ns, pwd 16 to 96 ps, 0 errors in all 10
 mismatch samples at slow_cold, and W_b from 0.78 ns at fast to 1.27 ns at
 slow_cold. In the delay bench's waveforms of that netlist the Schmitts
-fire 0.41 to 0.47 ns after E crosses V_mid +/- 0.1 V at the slow corners,
-and a blanking ends 0.16 to 0.29 ns before the lobe of an edge 2 ns later
-crosses.
+fire 0.46 to 0.49 ns after E crosses V_mid +/- 0.1 V at the slow corners,
+about 0.04 ns later than without the hold, and a blanking ends 0.13 to
+0.25 ns before the lobe of an edge 2 ns later crosses.
 
 1.28 The slow transmitter's tail at the fast receiver
 -----------------------------------------------------
@@ -417,5 +421,5 @@ tt and lost 8 edges there, because dl falls only through the small trip
 current once E is back. A transmitter whose reverse reaches the bridge at
 ss (sections 1.17, 1.22 and 1.24), or a blanking end that follows E through
 a detector that recovers within about 0.1 ns, is needed. With the faster
-Schmitt outputs of commit 919b421 the crossing bench at fast loses 15
+Schmitt outputs of commit a6f816a the crossing bench at fast loses 9
 edges. This failure is open.

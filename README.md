@@ -29,7 +29,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The table gives each row of the specification at the four corners, from the
-sign-off run of commit 919b421 (`signoff run` of both configurations, as CI
+sign-off run of commit a6f816a (`signoff run` of both configurations, as CI
 runs them), which gave the verdicts SIGNOFF OPEN for altispan.toml and
 SIGNOFF PASS for rx_core.toml. The
 receiver core is simulated from the C-only extraction of its layout, and the
@@ -44,9 +44,9 @@ not be measured because edges were lost.
 | prbs7, PRBS7 errors | 0 | 0 | 0 | 0 | 0 | met |
 | counter_pulse, false edges | 0 | 0 | 0 | 0 | 0 | met |
 | counter_slope, rise over fall time | >= 1.0 | 1.55 | 1.07 | 1.66 | 1.31 | met |
-| tpd, propagation delay | <= 3 ns | 1.27 ns | 1.98 ns | 1.72 ns | 0.94 ns | met |
-| pwd, pulse-width distortion | <= 300 ps | 39 ps | 107 ps | 114 ps | 17 ps | met |
-| pwd_mismatch, 20 samples | <= 300 ps | 33 to 50 ps | - | - | - | met |
+| tpd, propagation delay | <= 3 ns | 1.28 ns | 2.00 ns | 1.75 ns | 0.95 ns | met |
+| pwd, pulse-width distortion | <= 300 ps | 38 ps | 94 ps | 96 ps | 16 ps | met |
+| pwd_mismatch, 20 samples | <= 300 ps | 20 to 60 ps | - | - | - | met |
 | cmti, errors at 50 kV/us | 0 | 0 | 0 | 0 | 0 | met |
 | cmti_130, errors at 130 kV/us (stretch) | 0 | 0 | 0 | 0 | 0 | met |
 | supply_current, 1 Mb/s | <= 0.4 mA | 0.371 mA | - | - | - | met |
@@ -71,8 +71,8 @@ receiver is at ss, ss where it is at tt or ff).
 | tx_latency_typical, tx_latency_slow | <= 0.9, 1.3 ns | 0.87 ns | 1.20 ns | 0.95 ns | - | met |
 | counter_missed, lost isolated edges | 0 | 0 | 0 | 0 | 0 | met |
 | delay_mismatch_slow_cold, 10 samples | 0 errors | - | - | 0 in each | - | met |
-| crossing_errors | 0 | 0 | 0 | 0 | 15 | pending |
-| crossing_tpd | <= 3 ns | 1.36 ns | 1.78 ns | 1.54 ns | n.m. | pending |
+| crossing_errors | 0 | 0 | 0 | 0 | 9 | pending |
+| crossing_tpd | <= 3 ns | 1.38 ns | 1.81 ns | 1.56 ns | n.m. | pending |
 | startup_fired, errors from the second edge | 0 | 0 | - | - | - | met |
 | rx_core.toml core_errors, drawn core alone | 0 | 0 | 0 | 0 | 0 | met |
 
@@ -81,7 +81,7 @@ The same run prints the blanking width W_b of the delay bench (0.95, 1.21,
 after the reverse phase (32, 100, 10 and 36 % of the peak; at slow the
 reverse pulse does not reach the bridge) and the transmitter energy (913,
 681, 704 and 1147 pJ per edge). The drawn core passes DRC and LVS, holds
-22,662 um2 and 876 fF of wiring, and its two planted faults, one in the
+22,878 um2 and 898 fF of wiring, and its two planted faults, one in the
 layout and one in the wiring of ST_L's hold against ST_H's blanking, are
 caught.
 
