@@ -113,22 +113,23 @@ only SIGNOFF PASS is signed off. Everything that fails is on the pending
 list, `signoff/pending`, which CI prints. The continuous integration script
 is `.ci/run`.
 
-The run of commit 38a2a9e took 25 minutes on 8 cores and 168 CPU minutes
-in all, more than the 160 aimed at (listed). The analysis time that ngspice
-printed for each bench is given below, as the longest single run and the sum
-over the bench's runs.
+The run of `.ci/run` on a clean clone of commit b65a758, with the same
+figures as the sign-off run above, exited 0 after 24 minutes on 8 cores and
+162 CPU minutes in all, more than the 160 aimed at (listed). The analysis
+time that ngspice printed for each bench is given below, as the longest
+single run and the sum over the bench's runs.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| prbs7 | 4 | 537 s | 1942 s |
-| cmti (50 and 130 kV/us) | 8 | 493 s | 3511 s |
-| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 125 s | 3111 s |
-| counter | 4 | 65 s | 249 s |
-| crossing | 4 | 92 s | 336 s |
-| supply | 1 | 53 s | 53 s |
-| energy | 1 | 486 s | 486 s |
-| startup and startup_fired | 5 | 78 s | 367 s |
-| planted circuit fault | | | 168 s |
+| prbs7 | 4 | 460 s | 1669 s |
+| cmti (50 and 130 kV/us) | 8 | 480 s | 3468 s |
+| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 92 s | 2752 s |
+| counter | 4 | 50 s | 175 s |
+| crossing | 4 | 89 s | 327 s |
+| supply | 1 | 52 s | 52 s |
+| energy | 1 | 477 s | 477 s |
+| startup and startup_fired | 5 | 80 s | 346 s |
+| planted circuit fault | | | 182 s |
 | rx_core.toml, whole | | | 1 min of wall time |
 
 ## Layout of the repository
