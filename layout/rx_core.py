@@ -69,14 +69,17 @@ class Device:
         return float(self.values[key].rstrip("u"))
 
 
+def read_text(cell):
+    """The cell's SPICE file with continuation lines joined."""
+    return re.sub(r"\n\+", " ", open(f"cells/{cell}.sp").read())
+
+
 def read_ports(cell):
-    text = re.sub(r"\n\+", " ", open(f"cells/{cell}.sp").read())
-    return re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
+    return re.search(rf"^\.subckt {cell} (.*)$", read_text(cell), re.M).group(1).split()
 
 
 def read_devices(cell):
-    text = open(f"cells/{cell}.sp").read()
-    text = re.sub(r"\n\+", " ", text)
+    text = read_text(cell)
     devices = {}
     for line in text.splitlines():
         line = line.split(";")[0].strip()
@@ -636,11 +639,10 @@ def schmitt_half(side, devices, finger_n, finger_p):
     for net in SHARED:
         channel.reach(net, 0.0)
     pins = {net: (0.0, channel.tracks[net]) for net in SHARED}
-    ports = [net for net in spec["ports"] if net in channel.tracks]
-    for index, net in enumerate(ports):
+    for index, net in enumerate(spec["ports"]):
         pins[net] = (rows_x - 1.0 - PICKUP * index, channel.tracks[net])
         channel.reach(net, pins[net][0])
-    assert pins[ports[-1]][0] > cap_x - CAP_GAP + 1.0, side
+    assert pins[spec["ports"][-1]][0] > cap_x - CAP_GAP + 1.0, side
     channel.draw([lower, upper])
 
     # rails and well
@@ -688,8 +690,9 @@ def draw_schmitt():
         wire(cell, "metal4", ends[0][0], link_y, ends[1][0], link_y, TRACK)
 
     # port labels
+    ports = read_ports("rx_schmitt")
     for net, (x, y) in pins.items():
-        if net.split("@")[0] in read_ports("rx_schmitt"):
+        if net.split("@")[0] in ports:
             pad(cell, "metal3", x, y, 0.30, TRACK)
             label(cell, 3, x, y, net.split("@")[0], size=0.2)
     box(cell, "metal1", -0.5, gnd_y - RAIL / 2, 0.5, gnd_y + RAIL / 2)
