@@ -27,6 +27,7 @@ tran 1n 440n 0 0.5n
 let data_in = v(in) - v(gnd_tx)
 let data_out = v(out)
 let coil = i(v.xchannel.vsense)
+let e_node = v(xchannel.xrx.xcore.e)
 
 * extremes at E and at the bridge, against the settled supplies
 meas tran e_min  min v(xchannel.xrx.xcore.e)  from=290n to=440n
@@ -125,7 +126,7 @@ print tx_pj_per_edge
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata channel.dat data_in data_out coil
+wrdata channel.dat data_in data_out coil e_node
 rusage time
 .endc
 
