@@ -57,3 +57,21 @@ layout:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+
+.PHONY: calib-bench calib-reset calib-flow
+
+# self-checking bench around the channel model's transmitter
+calib-bench:
+	signoff sim $(CONFIG) calib_bench --corner tt --samples 0
+
+# unknown outputs around reset, in Icarus
+calib-reset:
+	signoff sim $(CONFIG) calib_reset --corner tt --samples 0
+
+# stock OpenROAD flow, then OpenSTA at the slow and fast corners
+calib-flow:
+	signoff sim $(CONFIG) calib_flow --corner tt --samples 0
