@@ -13,8 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# The flow repairs only the corners it is given, so it gets both that the
-# report judges.
+# Timing repair sees only the corners listed here, so both corners of the
+# report are given.
 
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -30,6 +30,8 @@ set outputs [get_ports {refresh code[*] busy error done}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# residual is asynchronous to clk. Its budget only bounds the wire to the
+# synchroniser, like that of reset_n.
 set outside [at_mean_arrival clk]
 set_input_delay  {*}$outside -max $io_max $inputs
 set_input_delay  {*}$outside -min $io_min $inputs

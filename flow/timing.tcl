@@ -9,8 +9,6 @@ read_spef $::env(TIMING_SPEF)
 
 set ::clock_tree_built 1
 read_sdc $::env(TIMING_SDC)
-set_timing_derate -early 0.95
-set_timing_derate -late  1.05
 
 # Report
 report_checks -path_delay max -digits 4 -format full_clock_expanded

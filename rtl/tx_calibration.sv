@@ -39,10 +39,9 @@ module tx_calibration #(
     // ------------------------------------------------------------------------
     // Reset synchroniser
     // ------------------------------------------------------------------------
-    // reset_n comes from the gate driver's power-on logic, unrelated to CLK.
-    // It clears every register at once but is released here on a clock edge,
-    // so that no register sees a recovery or removal violation and the state
-    // machine leaves reset in one piece.
+    // reset_n is asynchronous to CLK. It clears every register at once but is
+    // released here on a clock edge, so that no register sees a recovery or
+    // removal violation and the state machine leaves reset in one piece.
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) reset_sync <= '0;
