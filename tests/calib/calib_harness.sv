@@ -173,6 +173,13 @@ module calib_harness #(
 
     always @(in) if (monitoring && busy) fail("IN moved while busy");
 
+    // The expected code holds only if each pulse leaves the residual that
+    // the same code left alone.
+    always @(posedge strobe) if (monitoring && busy && tx_code != 2'd0)
+        if ((residual > OFFSET) != (measured[tx_code] > OFFSET))
+            fail($sformatf("residual at code %0d is %0.2f mA, %0.2f mA alone",
+                           tx_code, residual * 1e3, measured[tx_code] * 1e3));
+
     always @(code) if (monitoring) begin
         if (!busy) fail("code moved outside busy");
         if (refresh_count > 0 && $realtime - last_refresh < PERIOD / 2)
