@@ -253,7 +253,7 @@ module calib_harness #(
 
         // result
         if (busy !== 1'b0)                  fail("busy still high with done");
-        if (error !== expected_error)       fail($sformatf("error = %b", error));
+        if (error !== expected_error)       fail($sformatf("error flag %b, expected %b", error, expected_error));
         if (code !== expected_code[1:0])    fail($sformatf("kept code %0d, expected %0d", code, expected_code));
         #(QUIET_TIME);
         if (done !== 1'b1)                  fail("done fell");
