@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# model.py    Channel model fitted and checked against the transistors
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from crossing import crossed_deck
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.model_fit import fit, parameter_file, peak_current  # noqa: E402
+from measure.waveform import MeasureError, read_table  # noqa: E402
+from stimulus.patterns import PATTERNS  # noqa: E402
+
+MODEL = ["altispan_tx.sv", "altispan_rx.sv", "altispan_channel.sv", "altispan_channel_tb.sv"]
+COLUMNS = ["data_in", "coil", "e_node", "mid", "fire_h_n", "fire_l_n", "blank_h", "blank_l", "data_out",
+           "supply", "ramp_e", "ramp_mid", "ramp_fire_h_n", "ramp_fire_l_n"]
+DELAY_STOP = 342e-9
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def edge_file(pattern, path):
+    """IN edges of a pattern at the middle of each PWL ramp, one "seconds level" pair a line."""
+    points = PATTERNS[pattern]()
+    lines = [f"{(early + late) / 2:.9e} {after}"
+             for (early, before), (late, after) in zip(points, points[1:]) if after != before]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def delay_figures(path, in_swing, out_swing):
+    """tpd_ns and pwd_ps of a delay-bench table."""
+    run = subprocess.run(
+        [sys.executable, "-m", "measure.channel", "delay", str(path), "--in-swing", str(in_swing),
+         "--out-swing", str(out_swing), "--start", "295e-9", "--least-edges", "10"],
+        cwd=ROOT, capture_output=True, text=True)
+    if run.returncode != 0:
+        fail(f"{path.name}: {run.stderr.strip()}")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
+    return float(figures["tpd_ns"]), float(figures["pwd_ps"])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    supply_tx = float(os.environ["SIGNOFF_VDD_TX"])
+    coupling = float(os.environ["SIGNOFF_COUPLING"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # block and delay runs, side by side
+    runs = {}
+    for name, template in (("blocks", BENCH / "model_blocks.sp"), ("delay", BENCH / "delay.sp")):
+        deck = folder / f"model_{name}.sp"
+        deck.write_text(crossed_deck(template, header, netlist))
+        log = open(folder / f"model_{name}.log", "w")
+        runs[name] = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    for name, run in runs.items():
+        if run.wait() != 0:
+            fail(f"ngspice failed on the {name} deck, see {folder / f'model_{name}.log'}")
+    for name in ("blocks.dat", "channel.dat"):
+        if not (folder / name).exists():
+            fail(f"ngspice wrote no {name}")
+
+    # fit
+    try:
+        time, table = read_table(folder / "blocks.dat", COLUMNS)
+        values, errors = fit(table, time, supply, supply_tx, coupling)
+    except MeasureError as error:
+        fail(f"fit: {error}")
+    (folder / f"{corner}.svh").write_text(parameter_file(values, corner))
+
+    # model on the delay pattern
+    work = folder / "model_sim"
+    work.mkdir(exist_ok=True)
+    (work / "altispan_params.svh").write_text(parameter_file(values, corner))
+    edge_file("delay_16", work / "edges.txt")
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(work), "-o", str(work / "channel.vvp")]
+        + [str(ROOT / "model" / name) for name in MODEL], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        fail(f"iverilog: {compiled.stderr.strip()}")
+    simulated = subprocess.run(
+        ["vvp", "-n", str(work / "channel.vvp"), f"+edges={work / 'edges.txt'}",
+         f"+record={work / 'model.dat'}", f"+stop={DELAY_STOP:.6e}"], capture_output=True, text=True)
+    if simulated.returncode != 0 or "FATAL" in simulated.stdout or not (work / "model.dat").exists():
+        fail(f"vvp: {(simulated.stdout + simulated.stderr).strip()}")
+
+    # comparison
+    model_tpd, model_pwd = delay_figures(work / "model.dat", 1.0, 1.0)
+    delay_tpd, delay_pwd = delay_figures(folder / "channel.dat", supply_tx, supply)
+    print(f"tpd_ns = {model_tpd:.4f}")
+    print(f"pwd_ps = {model_pwd:.2f}")
+    print(f"delay_tpd_ns = {delay_tpd:.4f}")
+    print(f"delay_pwd_ps = {delay_pwd:.2f}")
+    print(f"tpd_error_pct = {100 * abs(model_tpd - delay_tpd) / delay_tpd:.2f}")
+
+    # fitted parameters
+    figures = [
+        ("latency_ns",        values["TX_T_LATENCY"] * 1e9),
+        ("drive_ns",          values["TX_T_A"] * 1e9),
+        ("reverse_ns",        values["TX_T_B01"] * 1e9),
+        ("drive_v",           values["TX_V_DRIVE"]),
+        ("loop_ohm",          values["TX_R_LOOP"]),
+        ("freewheel_ohm",     values["TX_R_FW"]),
+        ("peak_current_ma",   peak_current(values) * 1e3),
+        ("current_rms_ma",    errors["current_rms"] * 1e3),
+        ("frontend_gain",     values["FE_GAIN"]),
+        ("tau_hp_ns",         values["FE_TAU_HP"] * 1e9),
+        ("tau_lp_ns",         values["FE_TAU_LP"] * 1e9),
+        ("v_mid_mv",          values["FE_V_MID"] * 1e3),
+        ("e_rms_mv",          errors["e_rms"] * 1e3),
+        ("vt_high_mv",        values["RX_V_T_H"] * 1e3),
+        ("vt_low_mv",         values["RX_V_T_L"] * 1e3),
+        ("firing_high_ns",    values["RX_T_D_H"] * 1e9),
+        ("firing_low_ns",     values["RX_T_D_L"] * 1e9),
+        ("blanking_ns",       values["RX_W_B_H"] * 1e9),
+        ("blanking_low_ns",   values["RX_W_B_L"] * 1e9),
+        ("latch_high_ns",     values["RX_T_OUT_H"] * 1e9),
+        ("latch_low_ns",      values["RX_T_OUT_L"] * 1e9),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu seconds {used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime:.0f}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
