@@ -57,3 +57,31 @@ layout:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Channel model (outside CI)
+# ----------------------------------------------------------------------------
+
+MODEL_CORNERS := tt slow slow_cold fast
+MODEL_RUNS    := build/signoff/altispan.sim.model/spec/model
+
+.PHONY: model-params model-prbs15 model-cm-sweep
+
+# parameter files fitted from block runs at each corner
+model-params: stimuli layout
+	mkdir -p build/records
+	signoff sim $(CONFIG) model --corner tt,slow,slow_cold,fast --samples 0 -j 1 \
+		> build/records/model_params.txt; status=$$?; cat build/records/model_params.txt; exit $$status
+	for corner in $(MODEL_CORNERS); do cp $(MODEL_RUNS)/$$corner/$$corner.svh model/params/ || exit 1; done
+
+# PRBS15 at 500 Mb/s on the model, each corner's parameters
+model-prbs15:
+	mkdir -p build/records
+	$(PYTHON) model/channel_runs.py prbs15 $(MODEL_CORNERS) > build/records/model_prbs15.txt; \
+		status=$$?; cat build/records/model_prbs15.txt; exit $$status
+
+# common-mode slew of either polarity up to the failing rate
+model-cm-sweep:
+	mkdir -p build/records
+	$(PYTHON) model/channel_runs.py cm-sweep $(MODEL_CORNERS) > build/records/model_cm_sweep.txt; \
+		status=$$?; cat build/records/model_cm_sweep.txt; exit $$status
