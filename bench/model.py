@@ -15,13 +15,11 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.model_fit import fit, parameter_file, peak_current  # noqa: E402
+from measure.model_fit import COLUMNS, fit, parameter_file, peak_current  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 from stimulus.patterns import PATTERNS  # noqa: E402
 
 MODEL = ["altispan_tx.sv", "altispan_rx.sv", "altispan_channel.sv", "altispan_channel_tb.sv"]
-COLUMNS = ["data_in", "coil", "e_node", "mid", "fire_h_n", "fire_l_n", "blank_h", "blank_l", "data_out",
-           "supply", "ramp_e", "ramp_mid", "ramp_fire_h_n", "ramp_fire_l_n"]
 DELAY_STOP = 342e-9
 
 

@@ -12,6 +12,9 @@ CODE_STEP = 30e-12
 PULSE_WINDOW = 6e-9
 LOBE_WINDOW = 8e-9
 
+COLUMNS = ["data_in", "coil", "e_node", "mid", "fire_h_n", "fire_l_n", "blank_h", "blank_l", "data_out",
+           "supply", "ramp_e", "ramp_mid", "ramp_fire_h_n", "ramp_fire_l_n"]
+
 NAMES = ["TX_T_LATENCY", "TX_T_A", "TX_T_B01", "TX_T_B_STEP", "TX_V_DRIVE", "TX_R_LOOP", "TX_R_FW",
          "TX_L_COIL", "COUPLING", "FE_GAIN", "FE_TAU_HP", "FE_TAU_LP", "FE_V_MID", "RX_V_T_H", "RX_V_T_L",
          "RX_T_D_H", "RX_T_D_L", "RX_W_B_H", "RX_W_B_L", "RX_T_OUT_H", "RX_T_OUT_L"]
@@ -66,18 +69,21 @@ def isolated_edges(time, data_in, swing):
 # ----------------------------------------------------------------------------
 
 def coil_current(values, sense, count, step=STEP, inductance=L_COIL):
-    """Coil current of one pulse whose IN edge is at zero time."""
+    """Coil current of one pulse whose IN edge is at zero time, sampled every step.
+
+    A step that holds a phase edge is split there, so the current moves
+    smoothly with the phase times and the minimiser sees no staircase.
+    """
     latency, drive, reverse, voltage, loop, freewheel = values
-    current, result = 0.0, []
-    for number in range(count):
-        moment = number * step
-        if latency <= moment < latency + drive:
-            target, resistance = sense * voltage / loop, loop
-        elif latency + drive <= moment < latency + drive + reverse:
-            target, resistance = -sense * voltage / loop, loop
-        else:
-            target, resistance = 0.0, freewheel
-        current = target + (current - target) * math.exp(-step * resistance / inductance)
+    edges = [latency, latency + drive, latency + drive + reverse]
+    phases = [(0.0, freewheel), (sense * voltage / loop, loop), (-sense * voltage / loop, loop), (0.0, freewheel)]
+    current, result = 0.0, [0.0]
+    for number in range(1, count):
+        begin, end = (number - 1) * step, number * step
+        cuts = [begin] + [edge for edge in edges if begin < edge < end] + [end]
+        for early, late in zip(cuts, cuts[1:]):
+            target, resistance = phases[sum(edge <= early for edge in edges)]
+            current = target + (current - target) * math.exp(-(late - early) * resistance / inductance)
         result.append(current)
     return result
 
@@ -101,7 +107,7 @@ def frontend(current, tau_high, tau_low, coupling, step=STEP, inductance=L_COIL)
 # Minimiser
 # ----------------------------------------------------------------------------
 
-def minimise(cost, start, scales, iterations=600, tolerance=1e-10):
+def minimise(cost, start, scales, iterations=600, tolerance=1e-8):
     """Nelder-Mead simplex search from start, with initial steps of scales."""
     simplex = [list(start)]
     for axis, scale in enumerate(scales):
@@ -253,10 +259,11 @@ def firing_delay(time, e, mid, fire_n, supply, edge_time, threshold, high):
     return fired - crossed
 
 
-def pulse_width(time, values, level, start):
-    """Width of the first pulse above level after start."""
-    begin = crossing(time, values, level, start, rising=True)
-    return crossing(time, values, level, begin, rising=False) - begin
+def blanking_width(time, fire_n, blank, supply, start):
+    """Schmitt output at half the supply to the end of the blanking pulse that it starts."""
+    fired = crossing(time, fire_n, supply / 2, start, rising=False)
+    begin = crossing(time, blank, supply / 2, fired, rising=True)
+    return crossing(time, blank, supply / 2, begin, rising=False) - fired
 
 
 def latch_delay(time, fire_n, out, supply, edge_time, rising):
@@ -302,8 +309,8 @@ def fit(table, time, supply, supply_tx, coupling, ramp_start=(240e-9, 270e-9)):
         "RX_V_T_L": v_t_l,
         "RX_T_D_H": t_d_h,
         "RX_T_D_L": t_d_l,
-        "RX_W_B_H": pulse_width(time, table["blank_h"], supply / 2, rising),
-        "RX_W_B_L": pulse_width(time, table["blank_l"], supply / 2, falling),
+        "RX_W_B_H": blanking_width(time, table["fire_h_n"], table["blank_h"], supply, rising),
+        "RX_W_B_L": blanking_width(time, table["fire_l_n"], table["blank_l"], supply, falling),
         "RX_T_OUT_H": latch_delay(time, table["fire_h_n"], table["data_out"], supply, rising, rising=True),
         "RX_T_OUT_L": latch_delay(time, table["fire_l_n"], table["data_out"], supply, falling, rising=False),
     })

@@ -102,6 +102,7 @@ module altispan_channel_tb;
             end
             $fclose(stream);
             if (ground_time.size() < 2) $fatal(1, "%s holds fewer than two points", ground_file);
+            v_gnd_tx = ground_level[0];
 
             index = 0;
             forever begin

@@ -17,7 +17,7 @@ module altispan_rx #(
     parameter real V_T_L    = 0.1,      // ST_L threshold below V_mid
     parameter real T_D_H    = 0.1e-9,   // E crossing to ST_H firing
     parameter real T_D_L    = 0.1e-9,
-    parameter real W_B_H    = 1.25e-9,  // blanking after ST_H fires
+    parameter real W_B_H    = 1.25e-9,  // ST_H firing to the end of its blanking
     parameter real W_B_L    = 1.25e-9,
     parameter real T_OUT_H  = 0.1e-9,   // ST_H firing to OUT rising
     parameter real T_OUT_L  = 0.1e-9,   // ST_L firing to OUT falling
@@ -40,6 +40,7 @@ module altispan_rx #(
     real i_cm;
     real i_cm_last;
     real v_cm;
+    logic settled;
 
     logic pending_h;
     logic pending_l;
@@ -57,6 +58,7 @@ module altispan_rx #(
         high_pass_base = 0.0;
         ground_last    = 0.0;
         i_cm_last      = 0.0;
+        settled        = 1'b0;
         e              = V_MID;
         pending_h      = 1'b0;
         pending_l      = 1'b0;
@@ -77,6 +79,12 @@ module altispan_rx #(
         high_pass_base = high_pass_base + ALPHA_HP * (low_pass - high_pass_base);
 
         // common mode through the live-end capacitance
+        // The first step takes the ground as it stands, so a bench that
+        // starts on a raised transmitter ground injects nothing.
+        if (!settled) begin
+            ground_last = v_gnd_tx;
+            settled     = 1'b1;
+        end
         i_cm        = C_LIVE * (v_gnd_tx - ground_last) / T_STEP;
         v_cm        = GAIN * (i_cm * R_COIL + L_COIL * (i_cm - i_cm_last) / T_STEP);
         ground_last = v_gnd_tx;
@@ -98,10 +106,10 @@ module altispan_rx #(
             fire_l_at = now + T_D_L;
         end
 
-        // A blanking that starts while the other Schmitt is still on its
-        // way to firing holds it at rest, so that firing is dropped.
-        if (pending_h && blank_l) pending_h = 1'b0;
-        if (pending_l && blank_h) pending_l = 1'b0;
+        // A firing is dropped when E falls back inside the threshold before
+        // the firing delay has run, or when the other blanking starts first.
+        if (pending_h && (blank_l || e <= V_MID + V_T_H)) pending_h = 1'b0;
+        if (pending_l && (blank_h || e >= V_MID - V_T_L)) pending_l = 1'b0;
 
         // firings, stretched and passed to the latch
         if (pending_h && now >= fire_h_at) begin

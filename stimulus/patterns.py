@@ -21,6 +21,16 @@ def prbs7(length=127, seed=0x7F):
     return bits
 
 
+def prbs15(length=32767, seed=0x7FFF):
+    """Bits of x^15 + x^14 + 1, first bit first."""
+    state, bits = seed, []
+    for _ in range(length):
+        bit = ((state >> 14) ^ (state >> 13)) & 1
+        bits.append((state >> 14) & 1)
+        state = ((state << 1) | bit) & 0x7FFF
+    return bits
+
+
 def levels_to_pwl(bits, period, start=START, tail=10e-9):
     """PWL points of a 0/1 pattern whose first bit begins at start, from a low level."""
     points, level, moment = [(0.0, 0)], 0, start
