@@ -6,11 +6,11 @@ import math
 
 from measure.waveform import MeasureError, edges
 
-STEP = 2e-12
-L_COIL = 5e-9
-CODE_STEP = 30e-12
+STEP         = 2e-12
+L_COIL       = 5e-9
+CODE_STEP    = 30e-12
 PULSE_WINDOW = 6e-9
-LOBE_WINDOW = 8e-9
+LOBE_WINDOW  = 8e-9
 
 COLUMNS = ["data_in", "coil", "e_node", "mid", "fire_h_n", "fire_l_n", "blank_h", "blank_l", "data_out",
            "supply", "ramp_e", "ramp_mid", "ramp_fire_h_n", "ramp_fire_l_n"]

@@ -16,14 +16,14 @@ sys.path.insert(0, str(ROOT))
 from stimulus.patterns import levels_to_pwl, prbs7, prbs15  # noqa: E402
 
 SOURCES = ["altispan_tx.sv", "altispan_rx.sv", "altispan_channel.sv", "altispan_channel_tb.sv"]
-BIT = 2e-9
-START = 300e-9
-STEP_RISE = 360e-9
-STEP_VOLTS = 1000.0
-FIRST_SLEW = 50.0
+BIT         = 2e-9
+START       = 300e-9
+STEP_RISE   = 360e-9
+STEP_VOLTS  = 1000.0
+FIRST_SLEW  = 50.0
 SLEW_FACTOR = 1.25
-TOP_SLEW = 5000.0
-BISECTIONS = 4
+TOP_SLEW    = 5000.0
+BISECTIONS  = 4
 
 
 class RunError(Exception):
