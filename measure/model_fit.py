@@ -259,6 +259,21 @@ def firing_delay(time, e, mid, fire_n, supply, edge_time, threshold, high):
     return fired - crossed
 
 
+def model_firing_delay(time, fire_n, supply, edge_time, current, front, coupling, threshold, sense, step=STEP):
+    """The model's E crossing V_mid +/- threshold after an edge to the Schmitt output at half the supply.
+
+    current is the model's coil current sampled every step from the edge on.
+    """
+    shape = frontend(current, front["FE_TAU_HP"], front["FE_TAU_LP"], coupling, step)
+    index = next((index for index, value in enumerate(shape) if sense * front["FE_GAIN"] * value > threshold), None)
+    if index is None:
+        raise MeasureError("the model's E never crosses the Schmitt threshold")
+    delay = crossing(time, fire_n, supply / 2, edge_time, rising=False) - (edge_time + index * step)
+    if delay <= 0:
+        raise MeasureError("the Schmitt fired before the model's E crossed its threshold")
+    return delay
+
+
 def blanking_width(time, fire_n, blank, supply, start):
     """Schmitt output at half the supply to the end of the blanking pulse that it starts."""
     fired = crossing(time, fire_n, supply / 2, start, rising=False)
@@ -297,8 +312,11 @@ def fit(table, time, supply, supply_tx, coupling, ramp_start=(240e-9, 270e-9)):
     # at the firing less the firing delay.
     v_t_h = schmitt_threshold(time, *ramp, table["ramp_fire_h_n"], supply, ramp_start[0], high=True, delay=t_d_h)
     v_t_l = schmitt_threshold(time, *ramp, table["ramp_fire_l_n"], supply, ramp_start[1], high=False, delay=t_d_l)
-    t_d_h = firing_delay(time, e, mid, table["fire_h_n"], supply, rising, v_t_h, high=True)
-    t_d_l = firing_delay(time, e, mid, table["fire_l_n"], supply, falling, v_t_l, high=False)
+
+    # The firing delay is counted from the crossing of the model's own E, so
+    # the model fires when the transistors do although its lobe differs a little.
+    t_d_h = model_firing_delay(time, table["fire_h_n"], supply, rising, currents[0], front, coupling, v_t_h, 1.0)
+    t_d_l = model_firing_delay(time, table["fire_l_n"], supply, falling, currents[1], front, coupling, v_t_l, -1.0)
 
     values = dict(tx)
     values.update({"TX_T_B_STEP": CODE_STEP, "TX_L_COIL": L_COIL, "COUPLING": coupling})

@@ -22,7 +22,7 @@ STEP_RISE   = 360e-9
 STEP_VOLTS  = 1000.0
 FIRST_SLEW  = 50.0
 SLEW_FACTOR = 1.25
-TOP_SLEW    = 5000.0
+TOP_SLEW    = 1000.0
 BISECTIONS  = 4
 
 
@@ -98,7 +98,11 @@ def ground_step(slew, rising):
 
 
 def slew_sweep(corner, rising, folder):
-    """Highest passing slew and lowest failing slew in kV/us, None where none was found."""
+    """Highest passing slew and lowest failing slew in kV/us, None where none was found.
+
+    The sweep stops at 1000 kV/us, where the source's 1 ns rounding of a
+    1 kV step sets the slew rather than the ramp.
+    """
     polarity = "rising" if rising else "falling"
     work = folder / f"{corner}_{polarity}"
     program = compile_corner(corner, work)
@@ -110,12 +114,11 @@ def slew_sweep(corner, rising, folder):
         return errors(program, work, name, bits, stop, least_edges=64, ground=ground_step(slew, rising)) == 0
 
     passed, failed, slew = None, None, FIRST_SLEW
-    while slew <= TOP_SLEW:
-        if passes(slew):
-            passed, slew = slew, slew * SLEW_FACTOR
-        else:
+    while passed != TOP_SLEW:
+        if not passes(slew):
             failed = slew
             break
+        passed, slew = slew, min(slew * SLEW_FACTOR, TOP_SLEW)
     if passed is None or failed is None:
         return passed, failed
     for _ in range(BISECTIONS):
@@ -153,7 +156,7 @@ def main(argv=None):
                 print(f"{'corner':<10} {'ground step':<12} {'highest pass':>13} {'lowest fail':>12}  (kV/us)")
                 for (corner, rising), (passed, failed) in zip(cases, results):
                     shown_pass = f"{passed:.0f}" if passed is not None else "none"
-                    shown_fail = f"{failed:.0f}" if failed is not None else f"> {TOP_SLEW:.0f}"
+                    shown_fail = f"{failed:.0f}" if failed is not None else "none"
                     print(f"{corner:<10} {'rising' if rising else 'falling':<12} {shown_pass:>13} {shown_fail:>12}")
     except (RunError, OSError) as error:
         print(f"channel_runs: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from measure.model_fit import (COLUMNS, NAMES, coil_current, firing_delay, fit_frontend, fit_transmitter, frontend,
-                               isolated_edges, latch_delay, minimise, parameter_file, blanking_width,
+                               isolated_edges, latch_delay, minimise, model_firing_delay, parameter_file, blanking_width,
                                schmitt_threshold)
 from measure.waveform import MeasureError, read_table
 
@@ -154,6 +154,25 @@ def test_firing_before_the_crossing_fails():
     fire_h_n = step_signal(time, 1.5e-9, 1.2, 0.0)
     with pytest.raises(MeasureError, match="before E crossed"):
         firing_delay(time, e_up, mid, fire_h_n, 1.2, 1e-9, 0.1, high=True)
+
+
+def test_model_firing_delay_counts_from_the_model_crossing():
+    step = 2e-12
+    count = int(4e-9 / step)
+    front = {"FE_GAIN": 0.7, "FE_TAU_HP": 1.5e-9, "FE_TAU_LP": 0.1e-9}
+    current = coil_current(PULSE, 1.0, count, step=step)
+    shape = frontend(current, 1.5e-9, 0.1e-9, 0.3, step=step)
+    crossed = 10e-9 + next(index for index, value in enumerate(shape) if 0.7 * value > 0.1) * step
+
+    time = grid(20e-9, 5e-12)
+    fire_n = step_signal(time, crossed + 0.3e-9, 1.2, 0.0)
+    delay = model_firing_delay(time, fire_n, 1.2, 10e-9, current, front, 0.3, 0.1, 1.0, step=step)
+    assert delay == pytest.approx(0.3e-9, abs=10e-12)
+    with pytest.raises(MeasureError, match="before the model"):
+        model_firing_delay(time, step_signal(time, crossed - 0.1e-9, 1.2, 0.0), 1.2, 10e-9, current, front, 0.3,
+                           0.1, 1.0, step=step)
+    with pytest.raises(MeasureError, match="never crosses"):
+        model_firing_delay(time, fire_n, 1.2, 10e-9, current, front, 0.3, 2.0, 1.0, step=step)
 
 
 def test_blanking_counts_from_the_firing():

@@ -10,7 +10,7 @@ Each IN edge, and each transition of refresh, starts a pulse of IN's present sen
 
 The coil EMF is k L di/dt. The front end passes it through a first-order low-pass (FE_TAU_LP) and a first-order high-pass (FE_TAU_HP) with the gain FE_GAIN onto FE_V_MID. A ground slew adds I_cm = 0.11 pF dV_gnd_tx/dt, which reaches E as (3.93 Ohm I_cm + 5 nH dI_cm/dt) FE_GAIN (Altispan Architecture, section 4).
 
-ST_H fires RX_T_D_H after E rises above V_mid + RX_V_T_H, and ST_L fires RX_T_D_L after E falls below V_mid - RX_V_T_L. A firing starts a blanking of RX_W_B_H or RX_W_B_L. While either blanking runs, neither Schmitt can start a firing, and a firing already on its way in the other Schmitt is dropped. ST_H sets OUT after RX_T_OUT_H and ST_L resets it after RX_T_OUT_L.
+ST_H fires RX_T_D_H after E rises above V_mid + RX_V_T_H, and ST_L fires RX_T_D_L after E falls below V_mid - RX_V_T_L. A firing is dropped if E comes back inside the threshold before the delay has run, because a Schmitt driven with little overdrive does not flip. A firing starts a blanking of RX_W_B_H or RX_W_B_L, counted from the firing. While either blanking runs, neither Schmitt can start a firing, and a firing already on its way in the other Schmitt is dropped. ST_H sets OUT after RX_T_OUT_H and ST_L resets it after RX_T_OUT_L.
 
 ## Parameters
 
@@ -24,8 +24,8 @@ ST_H fires RX_T_D_H after E rises above V_mid + RX_V_T_H, and ST_L fires RX_T_D_
 | FE_GAIN, FE_TAU_HP, FE_TAU_LP | least-squares fit of E - V_mid, driven by the fitted current |
 | FE_V_MID | V_mid before the rising edge |
 | RX_V_T_H, RX_V_T_L | E - V_mid on the slow ramp at the Schmitt output's mid-swing, less the firing delay |
-| RX_T_D_H, RX_T_D_L | E crossing V_mid +/- V_t to the Schmitt output's mid-swing, on the isolated edges |
-| RX_W_B_H, RX_W_B_L | width of blank_h and blank_l at half VDD_RX |
+| RX_T_D_H, RX_T_D_L | the model's E crossing V_mid +/- V_t to the Schmitt output's mid-swing in the transistors, on the isolated edges |
+| RX_W_B_H, RX_W_B_L | Schmitt output's mid-swing to the end of blank_h or blank_l, at half VDD_RX |
 | RX_T_OUT_H, RX_T_OUT_L | Schmitt output to OUT, both at half VDD_RX |
 
 The transmitter's real current leaves the reverse phase with a slow tail of either sign. The fit matches it with an effective loop and can give values far from the drawn resistances, so the fitted TX_R_LOOP and TX_R_FW are not device values.
@@ -39,4 +39,4 @@ The transmitter's real current leaves the reverse phase with a slow tail of eith
 | `signoff sim signoff/altispan.toml model --corner tt --samples 0` | block fit, the model and the transistors on the delay bench's pattern |
 | `make model-params` | the same at all four corners, then copies each parameter file here |
 | `make model-prbs15` | PRBS15 at 500 Mb/s with each corner's parameters |
-| `make model-cm-sweep` | 1 kV ground ramps of either polarity during PRBS7, slew raised by 1.25 until the first error, then bisected |
+| `make model-cm-sweep` | 1 kV ground ramps of either polarity during PRBS7, slew raised by 1.25 from 50 kV/us until the first error and then bisected, up to 1000 kV/us, where the source's rounding sets the slew |
