@@ -6,7 +6,7 @@ set -euo pipefail
 
 ROOT=$(pwd)
 WORK=${SIGNOFF_DIR:-$ROOT/build/calib_bench}
-MODEL=${CALIB_MODEL_DIR:-$ROOT/model}
+MODEL=$ROOT/model
 mkdir -p "$WORK"
 
 for tool in iverilog vvp; do
