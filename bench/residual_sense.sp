@@ -9,6 +9,12 @@ residual_sense bench: offset and decision time of the residual comparator
 .param start = 50m
 .param step = 0
 
+* A near-balanced latch can stall the simulator at the sensed node
+* ('timestep too small') after a reset between runs. Every node gets 1 GOhm
+* to ground, far above every impedance here, which clears the stall at the
+* four corners but not in every mismatch sample.
+.option rshunt=1e9
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Strobe
 * ----------------------------------------------------------------------------
-* The latch evaluates from the end of rev for about 2 ns and is reset
+* The latch evaluates from the end of rev for about 3 ns and is reset
 * otherwise. The window is closed again so that a later swing of the sensed
 * node can't upset the latch while it still drives the output latch.
 
