@@ -13,44 +13,10 @@ XMiaP   in_n     in       vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1   ;
 XMiaN   in_n     in       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
 
 * refresh
-* rf_n and rf_b are held by small inverters, because the falling-edge T_A
-* was set with rf_b bouncing on the q gate and a stiff rf_b shortens it.
-* The kick below drives them hard only after a refresh transition, which the
-* busy rule keeps away from IN edges.
-XMrxP   rf_x     refresh  vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
-XMrxN   rf_x     refresh  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 XMraP   rf_n     refresh  vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
 XMraN   rf_n     refresh  gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMrbP   rf_b     rf_x     vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
-XMrbN   rf_b     rf_x     gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
-
-* refresh delayed for the timer
-* The c gate sees refresh about two gates after the q gate, so that a
-* refresh pulse is as wide as an IN pulse, whose end also passes the q gate
-* and its inverter. rc_b rises faster than it falls, because with refresh
-* high the pulse ends through the slower c_dn.
-XMrcP   rd_1     rf_x     vdd_tx   vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
-XMrcN   rd_1     rf_x     gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1   ; slow fall, falling refresh
-XMrdP   rd_2     rd_1     vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
-XMrdN   rd_2     rd_1     gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMreP   rc_b     rd_2     vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMreN   rc_b     rd_2     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
-XMrfP   rc_n     rc_b     vdd_tx   vdd_tx  sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMrfN   rc_n     rc_b     gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
-XMrgP   rk_b     rc_n     vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMrgN   rk_b     rc_n     gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMrhP   rk_n     rk_b     vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMrhN   rk_n     rk_b     gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-
-* kick of rf_n and rf_b while refresh and rk_b differ
-XMkaP1  ka_p     refresh  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
-XMkaP2  rf_n     rk_n     ka_p     vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
-XMkaN1  rf_n     rk_n     ka_n     gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMkaN2  ka_n     refresh  gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMkbP1  kb_p     rf_x     vdd_tx   vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1   ; starts the pulse with IN low
-XMkbP2  rf_b     rk_b     kb_p     vdd_tx  sg13_hv_pmos w=16u   l=0.4u  ng=1
-XMkbN1  rf_b     rk_b     kb_n     gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMkbN2  kb_n     rf_x     gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMrbP   rf_b     rf_n     vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
+XMrbN   rf_b     rf_n     gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Delayed level q
@@ -60,21 +26,19 @@ XMkbN2  kb_n     rf_x     gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 
 * c_n = not (in xor refresh)
 XMcP1   c_p      in       vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
-XMcP2   c_p      rc_n     vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+XMcP2   c_p      rf_n     vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
 XMcP3   c_n      in_n     c_p      vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
-XMcP4   c_n      rc_b     c_p      vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+XMcP4   c_n      rf_b     c_p      vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
 XMcN1   c_n      in       c_n1     gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
-XMcN2   c_n1     rc_n     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
+XMcN2   c_n1     rf_n     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
 XMcN3   c_n      in_n     c_n2     gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
-XMcN4   c_n2     rc_b     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
+XMcN4   c_n2     rf_b     gnd_tx   gnd_tx  sg13_hv_nmos w=5u    l=0.45u ng=1
 
 * delayed copy of c, with the two gates after it setting T_A
 XMdP    c_d      c_n      vdd_tx   vdd_tx  sg13_hv_pmos w=12u   l=0.4u  ng=1
 XMdN    c_d      c_n      gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.45u ng=1
-XMdiP   c_dm     c_n      vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1   ; used while refresh is high
-XMdiN   c_dm     c_n      gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMdjP   c_dn     c_dm     vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
-XMdjN   c_dn     c_dm     gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMdiP   c_dn     c_d      vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1   ; used while refresh is high
+XMdiN   c_dn     c_d      gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
 
 * q_n = not (c_d xor refresh)
 XMqP1   q_p      c_d      vdd_tx   vdd_tx  sg13_hv_pmos w=24u   l=0.4u  ng=1

@@ -232,9 +232,12 @@ covers it.
        peak of 186 mA against 244 mA for an IN edge, and a falling one fires
        none, because rf_b trails rf_n by one inverter.
      - major
-     - Open. The refresh path is used only by the calibration logic, which
-       is not built yet.
-     - the refresh bench, listed as not built.
+     - Open. The refresh bench shows the case, and a refresh that repeats
+       the last edge's sense also leaves the freewheeling low side to turn
+       off through a small NMOS, so the first refresh after power-up sets
+       OUT against IN. Two changes were tried and not taken (design
+       failures, section 1.29).
+     - the refresh bench at every corner, its rows listed as not met.
    * - 22
      - V_t of the Schmitt pair at slow_cold is 131 mV in the Schmitt bench,
        above the planned 80 to 110 mV, and the bench's lobe of 0.80 V at E
