@@ -21,16 +21,35 @@ section III.
 
 The transmitter runs from VDD_TX (3.0 to 3.6 V) in sg13_hv devices, the
 receiver from VDD_RX (1.08 to 1.32 V) in sg13_lv devices. The coil pair is
-two 250 um coils outside the core, modelled as 5 nH with 3.93 Ohm each.
+two 250 um coils outside the core, modelled as 5 nH with 3.93 Ohm each. A
+start-up calibration on the gate-driver chip's core supply VDD_CORE can set
+the transmitter's reverse-phase code once after reset. Every figure of this
+datasheet is taken at the nominal code 01 without calibration.
 
-2 Ports
-=======
+The block diagram below shows the channel.
+
+.. code-block:: text
+
+    VDD_CORE domain          VDD_TX domain                             VDD_RX domain
+    CLK, reset_n             IN -----> tx_edge --drive--> tx_driver --t1--+    +--coil_p--> rx_frontend --E--> rx_schmitt
+    tx_calibration --refresh-------->     |                H-bridge       |    |            (74 Ohm, high-pass,   ST_H, ST_L
+        |   busy, error  --code--> tx_code_shift --> tx_fall_delay -rev-> |    |             V_mid bias)            |
+        |                                       tx_por --hold-->  freewheel --t2--+  coil_n=gnd                 fire_h_n, fire_l_n
+        +<--residual-- tx_residual_sense <-- t1, t2, end of reverse      coil pair                                  |
+                                                                      (bench fixture)        rx_stretch x2 <--------+
+                                                                                             blanking holds both Schmitts
+                                                                                             rx_latch (set ST_H, reset ST_L) --> OUT
+                                                                                             rx_por holds Schmitts and latch at power-up
+
+2 Pins
+======
 
 The transmitter top cell ``tx`` and the receiver top cell ``rx`` have the
 following ports.
 
 .. list-table::
    :header-rows: 1
+   :widths: 10 16 10 64
 
    * - Cell
      - Port
@@ -73,6 +92,72 @@ following ports.
      - supply
      - receiver supply and ground
 
+The calibration blocks sit beside the transmitter on the gate-driver chip and
+have the following ports. VDD_CORE (1.08 to 1.32 V) and VDD_TX share gnd_tx.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 10 54
+
+   * - Cell
+     - Port
+     - Direction
+     - Function
+   * - tx_calibration
+     - clk
+     - input
+     - 50 MHz clock of the gate-driver chip
+   * - tx_calibration
+     - reset_n
+     - input
+     - asynchronous reset, released on a clock edge inside
+   * - tx_calibration
+     - residual
+     - input
+     - decision of tx_residual_sense, 1 while the current left is in the
+       drive direction
+   * - tx_calibration
+     - refresh
+     - output
+     - to tx refresh, one transition for each measurement
+   * - tx_calibration
+     - code[1:0]
+     - output
+     - delay code to tx_code_shift, 01 out of reset
+   * - tx_calibration
+     - busy
+     - output
+     - IN must be held static while busy is high
+   * - tx_calibration
+     - error, done
+     - output
+     - code 01 already reverses the current, calibration ended
+   * - tx_residual_sense
+     - sense, rev
+     - input
+     - the leg's low-side switch node (t1 or t2) and the reverse pulse
+       (rev_p or rev_n) whose end strobes the comparator
+   * - tx_residual_sense
+     - residual
+     - output
+     - decision on VDD_CORE levels, held until the next strobe
+   * - tx_residual_sense
+     - vdd_core, vdd_tx, gnd_tx
+     - supply
+     - output stage, comparator, ground
+   * - tx_code_shift
+     - code1_core, code0_core
+     - input
+     - code from tx_calibration, VDD_CORE levels
+   * - tx_code_shift
+     - code1, code0
+     - output
+     - code to tx, VDD_TX levels, 01 while VDD_CORE is absent
+   * - tx_code_shift
+     - vdd_core, vdd_tx, gnd_tx
+     - supply
+     - input side, output side, ground
+
 3 Operation
 ===========
 
@@ -84,9 +169,10 @@ and q, where q is IN delayed by T_A through four small gates and inverted by
 each transition of refresh. The edge of IN therefore reaches the bridge
 through seven stages (an inverter, a NOR gate, the driver's input gate and a
 four-stage taper) without waiting for the delay line, and a refresh
-transition fires a pulse of IN's present polarity. tx_fall_delay forms each
-reverse window from the end of its drive pulse and an rppd and cap_cmim
-timer, whose capacitance the delay code extends. tx_driver drives each
+transition is meant to fire a pulse of IN's present polarity. The refresh
+path does not yet do so at full strength (section 5). tx_fall_delay forms
+each reverse window from the end of its drive pulse and an rppd and
+cap_cmim timer, whose capacitance the delay code extends. tx_driver drives each
 bridge gate through one plain inverter taper, with no series stack at the
 bridge gates. Each low-side and freewheel switch is driven by a short branch
 tapped off its leg's P taper, so a leg's PMOS lets go before the low side of
@@ -130,24 +216,30 @@ Schmitt stays fired past its own blanking. ST_L's firing also holds ST_H at
 rest through an inverter beside ST_L's output stage, before its blanking
 arrives, because with slow transistors the counter spike that follows a
 falling edge can cross ST_H's threshold before blank_l reaches it. ST_H
-sets the output latch and
-ST_L resets it. rx_por holds both Schmitts at rest and the latch reset
-until VDD_RX has reached its level and V_mid and the gate bias have
-settled.
+sets the output latch and ST_L resets it. rx_por holds both Schmitts at
+rest and the latch reset until VDD_RX has reached its level and V_mid and
+the gate bias have settled.
 
-3.3 Calibration and refresh
----------------------------
+3.3 Timing of one edge
+----------------------
 
-The start-up calibration of the delay code is not built yet. The refresh
-path of tx_edge was simulated on the transmitter alone at tt only, where a
-rising refresh transition fires a pulse 1.2 ns late with a peak of 186 mA
-and a falling one fires none (design review, finding 21). When the
-calibration is built, it fires refresh pulses, which carry IN's present polarity, so OUT does not
-change. A refresh lobe close to an IN edge can still land inside the other
-lobe's blanking, or place its counter lobe just after it, and leave OUT wrong
-until a later edge. The calibration therefore gets a busy output, and the
-gate driver must hold IN static from before the first refresh until 2 ns
-after the last.
+The diagram below gives one rising edge at the typical corner, with the
+times of the channel model's fitted parameters (section 6) counted from IN
+at mid-swing. A falling edge gives the mirror image, with ST_L firing and
+OUT falling.
+
+.. code-block:: text
+
+    IN        __/'''''''''''''''''''''''''''''''''''''''''''''''''''''''''
+                 0
+    coil I    ______/''''''\__________    drive T_A 0.58 ns from 0.83 ns,
+                    ^0.83   ^1.41         reverse 0.42 ns, then freewheel
+    E - V_mid ______/\    ________        signal lobe above V_t (102 mV),
+                        \/                counter lobe below -V_t
+    fire_h_n  ''''''''''\_/''''''''''     ST_H fires 0.20 ns after E crosses
+    blank_h   __________/''''''''\____    W_b 1.02 ns from the firing, holds ST_L
+    OUT       ____________/''''''''''''   latch 0.19 ns after the firing
+                          ^1.28 ns        propagation delay
 
 3.4 Power-up
 ------------
@@ -156,60 +248,467 @@ rx_por holds OUT low and both Schmitts at rest until VDD_RX has passed a
 level of 0.6 to 0.9 V over the corners and a further 120 to 220 ns have
 run, so OUT starts low on a 1 us ramp as on a 10 ns one. tx_por holds the
 bridge idle while VDD_TX ramps and sets the polarity state as after a
-falling edge. IN must therefore be low while either supply ramps and until
-the receiver has released. With IN high at power-up OUT stays low until the
-first edge, and that first falling edge can set OUT high instead (design
-review, finding 16).
+falling edge. tx_code_shift holds the code at 01 while VDD_CORE is absent.
 
-4 Characteristics
-=================
+4 Calibration
+=============
 
-The characteristics are those of the receiver core extracted from its
-layout (C only) with the transmitter and rx_por from their schematics, at
-the corners of section 5. The table of results, with the limit of each row,
-the figure at each corner and the run that made it, stands in the README so
-that it is kept in one place. The rows that are not met are listed in
-``signoff/pending`` with their figures.
+4.1 Sequence
+------------
 
-The figure below shows the coil current and the data edges of the counter
-bench at the typical corner, from the CI run of commit 68b0051. It is drawn
-by ``doc/plots/counter_edges.py`` from the bench's waveform file.
+tx_calibration runs once after reset from VDD_CORE on the 50 MHz CLK. It
+steps the code up from 01 and fires one refresh pulse at each code. Each
+pulse carries IN's present polarity, so OUT does not change. At the end of
+the pulse's reverse phase, tx_residual_sense compares the leg's low-side
+switch node with gnd_tx and latches the sign of the coil current that is
+left. The logic reads that decision through a two-stage synchroniser
+100 ns after the pulse. It keeps the largest code whose residual is still
+in the drive direction, sets error and keeps 01 when code 01 already
+reverses the current, and fires one closing pulse at the kept code. The
+whole sequence takes at most 26 CLK cycles (520 ns) after reset is
+released, or 14 cycles (280 ns) when it ends in the error. done then stays
+high until the next reset.
 
-.. image:: plots/counter_tt.png
+The diagram below gives a calibration that keeps code 10, because code 11
+reverses the current.
 
-The channel meets the rows of PRBS7, delay, pulse-width distortion,
-common-mode transients (50 and 130 kV/us), counter pulses and start-up at
-all four corners, and the delay bench loses no edge in any of 10 mismatch
-samples at slow_cold (full sign-off run of commit a6f816a). The margins are
-thin at the slow corners: ST_H and ST_L fire 0.46 to 0.49 ns after E
-crosses V_mid +/- 0.1 V there, and the blanking of one edge ends 0.13 to
-0.25 ns before the lobe of an edge 2 ns later crosses (delay bench
-waveforms of the same netlist). The transmitter misses two rows: at slow
-its reverse does not reach the bridge and t1 falls to -0.66 V, and at the
-other corners the coil current passes zero after the reverse phase by up
-to 22 % of the peak. The design failures, sections 1.21 to 1.28, give the
-causes.
+.. code-block:: text
 
-4.1 Layout of the receiver core
--------------------------------
+    CLK       _/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\
+    busy      ______/'''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''\___
+    refresh   ____________/'''''''''''''''''\_________________/'''''''''''''''\___________
+    code      ==01==================X===10============X===11==========X===10==============
+    residual  xxxxxxxxxxxxxxxxxx 1 xxxxxxxxxxxxxxx 1 xxxxxxxxxxxxx 0 xxxxxxxxxxxxxxxxxxxxx
+    done      ________________________________________________________________________/'''
 
-rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
-checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
-holds 22,878 um2 with 898 fF of extracted wiring (run of commit a6f816a).
-The front end lies at the bottom with E on the vertical axis, the Schmitt
-pair at the top with its V_t resistors against the axis and dummies at the
-array ends, and the two stretchers on either side, ST_L's mirrored, with
-both timers interleaved right of E. ST_H has an NMOS and ST_L a PMOS input,
-so the two Schmitt halves are complements and not mirror images. The
-picture is made by ``layout/snapshot.py`` from the built GDS.
+Each transition of refresh is one pulse. The decision is read five CLK
+cycles after it, where residual is marked, and the code moves on one cycle
+later. The diagram is not to scale.
 
-.. image:: plots/rx_core_layout.png
+4.2 Busy rule
+-------------
 
-5 Verification
+A refresh lobe close to an IN edge can land inside the other lobe's
+blanking, or place its counter lobe just after it, and leave OUT wrong until
+a later edge. busy therefore rises one CLK cycle before the first refresh
+transition and falls 80 ns after the last, and the gate driver must hold IN
+static while busy is high. The refresh bench holds IN this way (section 8).
+
+4.3 Sense and code blocks
+-------------------------
+
+tx_residual_sense is a strobed latch with a PMOS input pair, because the
+sensed node sits near and below gnd_tx. The end of the leg's reverse pulse
+opens an evaluation window of about 3 ns, and the decision is held on
+VDD_CORE levels until the next strobe. One instance serves each leg, t1
+with rev_p and t2 with rev_n, and the gate driver routes to the logic the
+instance of the leg that IN's present level uses (section 7.2), because
+the two are not yet combined in a cell. tx_code_shift holds code 01 while
+VDD_CORE is absent and passes the logic's code once VDD_CORE is up.
+
+4.4 Logic implementation
+------------------------
+
+tx_calibration is synthesised and routed by the kit's stock OpenROAD flow
+with the sg13g2 standard cells, repaired at the slow and fast library
+corners, and timed by OpenSTA with one corner loaded at a time and a 5 %
+derate. The results of the flow are given below (calib_flow bench of the
+sign-off run named in section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, of them flip-flops
+     - 79, 19
+   * - Cell area, die area
+     - 1,519 um2, 10,282 um2
+   * - Detailed-route and antenna violations
+     - 0
+   * - Setup and hold slack, slow corner (1.08 V, 125 C)
+     - 14.82 ns, 0.349 ns
+   * - Setup and hold slack, fast corner (1.32 V, -40 C)
+     - 15.38 ns, 0.116 ns
+
+5 Electrical Characteristics
+============================
+
+The characteristics below are taken at the four corners of section 8, with
+the receiver core simulated from the C-only extraction of its layout and
+the transmitter, rx_por and the calibration blocks from their schematics,
+in the sign-off run of commit 2dfda01 (``.ci/run`` on a clean clone). Minimum
+and maximum are over the corners (fast, tt, slow, slow_cold), and the
+typical value is that of tt. A figure of a row that is not met is marked
+with its limit and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit, source
+   * - Propagation delay, IN to OUT
+     - 0.947
+     - 1.281
+     - 2.004
+     - ns
+     - at most 3, extracted
+   * - Pulse-width distortion
+     - 16
+     - 38
+     - 96
+     - ps
+     - at most 300, extracted
+   * - Pulse-width distortion, 20 mismatch samples at tt
+     - 20
+     - -
+     - 60
+     - ps
+     - at most 300, extracted
+   * - PRBS7 errors at 500 Mb/s
+     - 0
+     - 0
+     - 0
+     - errors
+     - 0, extracted
+   * - Errors, 1 kV ground steps at 50 kV/us during PRBS7
+     - 0
+     - 0
+     - 0
+     - errors
+     - 0, extracted
+   * - Errors, 1 kV ground steps at 130 kV/us during PRBS7
+     - 0
+     - 0
+     - 0
+     - errors
+     - 0 (stretch), extracted
+   * - False edges, counter pulse as strong as the signal
+     - 0
+     - 0
+     - 0
+     - edges
+     - 0, extracted
+   * - Lost isolated edges, counter bench
+     - 0
+     - 0
+     - 0
+     - edges
+     - 0, extracted
+   * - Coil current rise over fall time
+     - 1.07
+     - 1.54
+     - 1.66
+     - 
+     - at least 1, schematic
+   * - Opposite coil current after a pulse, share of peak
+     - 0.7
+     - 13.8
+     - 21.8
+     - %
+     - at most 10, schematic (not met)
+   * - Lowest E
+     - -0.34
+     - -0.17
+     - 0.20
+     - V
+     - at least -0.5, extracted
+   * - Highest E above VDD_RX
+     - -0.25
+     - 0.12
+     - 0.29
+     - V
+     - at most 0.5, extracted
+   * - Lowest t1 or t2
+     - -0.66
+     - -0.26
+     - -0.21
+     - V
+     - at least -0.5, schematic (not met)
+   * - Highest t1 or t2 above VDD_TX
+     - -0.26
+     - 0.10
+     - 0.15
+     - V
+     - at most 0.5, schematic
+   * - IN at mid-swing to 20 mA of coil current, tt and slow corners
+     - 0.95
+     - -
+     - 1.20
+     - ns
+     - at most 0.9 (tt), 1.3 (slow), schematic
+   * - Errors after the supply ramps
+     - 0
+     - 0
+     - 0
+     - errors
+     - 0, extracted
+   * - Supply current of both supplies, 1 Mb/s, tt only
+     - 0.371
+     - 0.371
+     - 0.371
+     - mA
+     - at most 0.4, extracted
+   * - Energy per bit, PRBS7 at 100 Mb/s, tt only
+     - 462
+     - 462
+     - 462
+     - pJ/bit
+     - at most 150 (stretch, not met), extracted
+   * - Errors, transmitter at the opposite process corner
+     - 0
+     - 0
+     - 9
+     - errors
+     - 0, extracted (not met at fast)
+   * - Propagation delay, transmitter at the opposite process corner
+     - 1.376
+     - 1.376
+     - 1.805
+     - ns
+     - at most 3, extracted (not measured at fast)
+   * - Errors through refresh transitions, IN static
+     - 0
+     - 2
+     - 2
+     - errors
+     - 0, extracted (not met)
+   * - Refresh drive width, share of an IN edge's
+     - 0
+     - 0
+     - 0
+     - %
+     - at least 90, schematic (not met)
+   * - Residual comparator offset, no mismatch
+     - 0.07
+     - 0.53
+     - 2.10
+     - mV
+     - at most 10, schematic
+   * - Residual comparator decision time
+     - 0.80
+     - 1.10
+     - 1.67
+     - ns
+     - at most 5, schematic
+   * - Code level shifter delay
+     - 1.66
+     - 2.45
+     - 3.99
+     - ns
+     - at most 10, schematic
+   * - Code outputs away from 01 with VDD_CORE off
+     - 0
+     - 0
+     - 0
+     - outputs
+     - 0, schematic
+   * - Model propagation delay error, tt only
+     - 0.02
+     - 0.02
+     - 0.02
+     - %
+     - at most 10, model against extracted
+   * - Blanking width W_b of ST_H and ST_L
+     - 0.78
+     - 0.95
+     - 1.27
+     - ns
+     - plan 1.07 to 1.45, extracted
+
+Two rows of the transmitter are not met. At slow its reverse pulse does not
+pass the P taper, so the coil current only freewheels and t1 falls to
+-0.66 V, and at the other corners the coil current passes zero after the
+reverse phase by up to 22 % of the peak (design failures, sections 1.17,
+1.22 and 1.24). The crossing bench loses 9 edges at fast, where the fast
+receiver's 0.78 ns blanking meets the slow transmitter's tail (section
+1.28). The margins of the receiver are thin at the slow corners: ST_H and
+ST_L fire 0.46 to 0.49 ns after E crosses V_mid +/- 0.1 V there, and the
+blanking of one edge ends 0.13 to 0.25 ns before the lobe of an edge 2 ns
+later crosses (delay bench waveforms at commit a6f816a).
+
+The refresh rows are not met at any corner. With IN low the falling refresh
+transition sets OUT high against IN about 3 ns later (at tt, slow and fast),
+and with IN high a refresh transition fires no drive pulse, because rf_b
+trails rf_n by one inverter on the XOR gate of q (design review, finding
+21, and design failures, section 1.29). The calibration must therefore not
+be run on this transmitter yet. Its comparator and code level shifters meet
+their own rows at every corner, but the comparator's offset with mismatch
+reaches 30 mV in 10 samples at tt, against 0.5 mV without it.
+
+The figure below shows the coil current and E over one rising and one
+falling edge of the counter bench at tt, slow_cold and fast, from the same
+run. It is drawn by ``doc/plots/edge_pair.py`` from the bench's waveform
+files.
+
+.. image:: plots/edge_pair.png
+
+The propagation delay and the pulse-width distortion over the corners are
+shown below, drawn by ``doc/plots/delay_corners.py`` from the same run's
+table of values.
+
+.. image:: plots/delay_corners.png
+
+6 Channel Model
+===============
+
+6.1 Equations
+-------------
+
+``model/`` holds a real-number SystemVerilog model of the channel for
+Icarus, which steps its equations on a fixed 2 ps grid. T_LATENCY after IN
+at mid-swing, the transmitter drives the coil by
+L di/dt = s V_DRIVE - R_LOOP i for T_A, reverses it by
+L di/dt = -s V_DRIVE - R_LOOP i for T_B(code) = T_B01 + (code - 1) T_B_STEP,
+and lets the current freewheel by L di/dt = -R_FW i, where s is the sense
+of the edge. The receiver turns k L di/dt into E through a first-order
+low-pass and high-pass with the gain a on V_mid. A ground slew adds
+a (3.93 Ohm I_cm + 5 nH dI_cm/dt) with I_cm = 0.11 pF dV_gnd/dt. Each
+Schmitt fires T_D after E passes V_mid +/- V_t, if E stays past the
+threshold that long, and blanks both Schmitts for W_b from the firing. The
+latch follows after T_OUT.
+
+6.2 Parameters and agreement
+----------------------------
+
+The model bench fits the parameters at its corner from block runs of the
+transmitter, the coil pair and the extracted receiver core (one isolated
+edge of each sense, and a slow ramp of E past each threshold), runs the
+model on the delay bench's pattern, and compares its propagation delay with
+that of the transistor delay bench. CI runs it at tt, where the
+specification compares the two, and ``make model-params`` at all four
+corners writes the parameter files ``model/params/<corner>.svh``. The
+table below gives the fitted values of ``make model-params`` at commit
+cc27f0a, whose model and circuits the sign-off run above still has, and the
+agreement at tt in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - Model tpd (transistors)
+     - 1.280 (1.281) ns
+     - 2.000 (2.004) ns
+     - 1.738 (1.747) ns
+     - 0.948 (0.947) ns
+   * - Peak coil current
+     - 258 mA
+     - 272 mA
+     - 247 mA
+     - 235 mA
+   * - Front-end gain, high-pass and low-pass time constants
+     - 0.65, 1.86 ns, 85 ps
+     - 0.65, 2.48 ns, 87 ps
+     - 0.66, 1.83 ns, 84 ps
+     - 0.65, 1.67 ns, 87 ps
+   * - V_t of ST_H, ST_L
+     - 102, 87 mV
+     - 107, 91 mV
+     - 139, 125 mV
+     - 97, 72 mV
+   * - T_D of ST_H, ST_L
+     - 0.20, 0.23 ns
+     - 0.44, 0.53 ns
+     - 0.40, 0.47 ns
+     - 0.14, 0.15 ns
+   * - W_b of ST_H, ST_L
+     - 1.02, 0.99 ns
+     - 1.33, 1.28 ns
+     - 1.37, 1.34 ns
+     - 0.84, 0.82 ns
+   * - Latch delay, set and reset
+     - 0.19, 0.20 ns
+     - 0.31, 0.32 ns
+     - 0.31, 0.32 ns
+     - 0.13, 0.13 ns
+
+The firing delay is counted from the model's own E crossing, so that the
+model's threshold and delay together give the transistors' firing time.
+The transmitter values are effective fits and not device values. At slow,
+where the reverse does not reach the bridge, the fit gives R_LOOP 0.15 Ohm
+and V_DRIVE 1.74 V, and at the other corners the fitted reverse runs past
+zero, as the transistors' current does. T_B_STEP is the plan's 30 ps, since
+the block runs are at code 01 alone.
+
+6.3 Long runs
+-------------
+
+The model carries the runs that are too long for the transistors. ``make
+model-prbs15`` and ``make model-cm-sweep`` were run at commit 9ccf7f2 with
+each corner's parameter file. PRBS15 at 500 Mb/s (32,767 bits) gave no
+error at any corner. The common-mode sweep raises the slew of a 1 kV ground
+step during PRBS7 at 500 Mb/s by 1.25 from 50 kV/us until the first error
+and then bisects, up to 1000 kV/us, where the source's 1 ns rounding and
+not the ramp sets the slew. The table below gives the highest passing and
+the first failing slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising ground step
+     - Falling ground step
+   * - tt
+     - 311, fails at 315 kV/us
+     - 294, fails at 298 kV/us
+   * - slow
+     - 343, fails at 347 kV/us
+     - 306, fails at 311 kV/us
+   * - slow_cold
+     - 417, fails at 422 kV/us
+     - 142, fails at 144 kV/us
+   * - fast
+     - 290, fails at 294 kV/us
+     - 1000 kV/us, no failure
+
+At slow_cold with the falling step the ramp takes about 40 mV off the lobe
+of a rising data edge at E, the lobe then stays past V_t for less than the
+0.40 ns firing delay, and ST_L fires on the counter lobe instead. That
+margin above the 130 kV/us stretch row is thin. The figure below is drawn by
+``doc/plots/cm_sweep.py`` from the record of the same run.
+
+.. image:: plots/cm_sweep.png
+
+7 Application Notes
+===================
+
+7.1 Supply order and default output
+-----------------------------------
+
+IN must be low while either supply ramps and until the receiver has
+released. OUT then starts low on a 1 us ramp as on a 10 ns one, and the
+first edge of IN is received. With IN high at power-up OUT stays low until
+the first edge, and that first falling edge can set OUT high instead (design
+review, finding 16). VDD_CORE may come up in any order with VDD_TX, because
+tx_code_shift holds code 01 until it does.
+
+7.2 Calibration
+---------------
+
+The calibration is optional, and every figure of section 5 is taken at code
+01 without it. It must not be run on the present transmitter, whose refresh
+path sets OUT against IN and fires no pulse with IN high (section 5). Once
+that is mended, the gate driver must hold IN static while busy is high
+(section 4.2) and route to the logic's residual input the sense instance of
+the leg that IN's present level reverses. With the present transmitter the
+model's residual at code 01 is already negative at tt, slow_cold and fast,
+so the calibration ends in the error there and keeps 01, and at slow it
+keeps code 11 (calib_bench on the fitted parameter files).
+
+8 Verification
 ==============
 
-The benches run at four corners, listed below. VDD is the receiver supply;
-the transmitter supply and the coupling factor k follow the corner.
+The benches run at four corners, listed below. VDD is the receiver supply.
+The transmitter supply and the coupling factor k follow the corner.
 
 .. list-table::
    :header-rows: 1
@@ -245,17 +744,79 @@ the transmitter supply and the coupling factor k follow the corner.
      - -40 C
      - 0.4
 
-Each bench ramps both supplies from zero in 10 ns, waits 300 ns for the
-power-on resets and the bias, and then applies its pattern. IN comes from a
-VDD_TX source with 100 ps edges through 200 Ohm, and OUT drives an
+Each channel bench ramps both supplies from zero in 10 ns, waits 300 ns for
+the power-on resets and the bias, and then applies its pattern. IN comes
+from a VDD_TX source with 100 ps edges through 200 Ohm, and OUT drives an
 sg13g2_inv_4 and 20 fF. An error is an IN edge without an OUT edge of the
 same sense within 3 ns, an OUT edge that no IN edge explains, or OUT at
 another level than IN when the pattern starts. The error count, the delay
 and the coil-current slopes are measured by ``measure/channel.py`` from the
-waveforms that each bench writes.
+waveforms that each bench writes. The benches and their figures are listed
+below.
 
-6 Runs Outside CI
-=================
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Pattern
+     - Figures
+   * - prbs7, cmti
+     - PRBS7 at 500 Mb/s, with 1 kV ground ramps at 50 and 130 kV/us
+     - errors
+   * - delay, crossing
+     - 16 bits at 500 Mb/s, the crossing bench with the transmitter at
+       the opposite process corner
+     - propagation delay, pulse-width distortion, W_b
+   * - counter
+     - four isolated edges 40 ns apart
+     - false and missed edges, slope ratio, E and bridge extremes, latency
+   * - supply, energy
+     - 1 Mb/s alternating data, PRBS7 at 100 Mb/s
+     - supply current, energy per bit
+   * - startup, startup_fired
+     - 1 us supply ramps, ST_H fired at power-up
+     - errors
+   * - refresh
+     - refresh transitions at both IN levels around one IN edge of each
+       sense
+     - OUT edges, refresh pulse width and peak against an IN edge's
+   * - residual_sense, code_shift
+     - bisection of a small input step, VDD_CORE off and on
+     - offset, decision time, held and passed codes
+   * - model
+     - block runs, the model and the transistors on the delay pattern
+     - model tpd error, fitted parameters
+   * - calib_bench, calib_reset, calib_flow
+     - model transmitter at each corner and at a crossing before, between
+       and after the codes; reset in Icarus; the stock flow
+     - failures, unknown outputs, violations, slack
+
+Three circuit faults, one layout fault and one logic fault are planted as
+patches in ``tests/faults`` and must each be caught: the reverse timer of
+the transmitter at the wrong length (counter_slope), the stretcher's timer
+capacitor at the width of one finger, which moves the model's blanking
+(core_errors), ST_L's hold switch wired to its own blanking (core_errors),
+ST_H's timer drawn at the width of the Schmitt ladders (core_errors), and
+the calibration keeping the code after the residual turned negative
+(calibration_bench).
+
+9 Layout of the Receiver Core
+=============================
+
+rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
+checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
+holds 22,878 um2 with 898 fF of extracted wiring (sign-off run of commit
+2dfda01). The front end lies at the bottom with E on the vertical axis, the
+Schmitt pair at the top with its V_t resistors against the axis and dummies
+at the array ends, and the two stretchers on either side, ST_L's mirrored,
+with both timers interleaved right of E. ST_H has an NMOS and ST_L a PMOS
+input, so the two Schmitt halves are complements and not mirror images.
+The picture is made by ``layout/snapshot.py`` from the built GDS.
+
+.. image:: plots/rx_core_layout.png
+
+10 Runs Outside CI
+==================
 
 The counter bench was run at delay codes 00 and 11 at the slow and fast
 corners by ``make counter-codes`` at commit b36ea01, on the schematic. The
@@ -355,8 +916,8 @@ plan's 30 ps (design failures, sections 1.22 and 1.24).
      - 0.26 (fails)
      - -0.75 V
 
-6.1 Crossed corners
--------------------
+10.1 Crossed corners
+--------------------
 
 Each block's shortest bench was run by ``make crossed`` at commit a6f816a
 (receiver core extracted) at four corners that the locked set does not
@@ -478,4 +1039,4 @@ step too small on the front end's coupling capacitor at 105 ns, so its
 thresholds were not measured there (79 and 48 mV at commit 4299ae1). These
 cases are listed in ``signoff/pending`` and in the design failures,
 sections 1.26 and 1.28. The channel with the transmitter die at the opposite process corner is
-the crossing bench of the CI run (README).
+the crossing bench of the CI run (section 5).

@@ -11,7 +11,10 @@ the received pulse into an output edge while it blanks the opposite lobe
 that follows. The transmitter is built from sg13_hv devices at VDD_TX
 (3.0 to 3.6 V), the receiver from sg13_lv devices at VDD_RX (1.08 to
 1.32 V), and the coil pair (two 250 um coils of 5 nH) lies outside the core.
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+A start-up calibration of the transmitter's delay code runs from the
+gate-driver chip's core supply, and a real-number SystemVerilog model of the
+channel carries the runs that are too long for the transistors. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  VDD_TX domain                                        VDD_RX domain
@@ -20,23 +23,22 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
  code ----> tx_fall_delay --rev-->  and        |  |             V_mid bias)            |
             tx_por --hold-->      freewheel --t2--+  |coil_n=gnd                 fire_h_n, fire_l_n
                                             coil pair                                  |
-                                       (bench fixture)        rx_stretch x2 <----------+
-                                                              blank holds both Schmitts
-                                                              rx_latch (set ST_H, reset ST_L) --> OUT
+ VDD_CORE domain                       (bench fixture)        rx_stretch x2 <----------+
+ tx_calibration --refresh, code--> tx_code_shift              blank holds both Schmitts
+      ^--residual-- tx_residual_sense (t1, t2)               rx_latch (set ST_H, reset ST_L) --> OUT
                                                               rx_por holds Schmitts and latch at power-up
 ```
 
 ## Results
 
 The table gives each row of the specification at the four corners, from the
-sign-off run of commit a6f816a (`signoff run` of both configurations, as CI
-runs them), which gave the verdicts SIGNOFF OPEN for altispan.toml and
-SIGNOFF PASS for rx_core.toml. The
+run of `.ci/run` on a clean clone of commit 2dfda01, which gave the verdicts
+SIGNOFF OPEN for altispan.toml and SIGNOFF PASS for rx_core.toml. The
 receiver core is simulated from the C-only extraction of its layout, and the
-transmitter and rx_por from their schematics. Every row that is not met is
-listed in `signoff/pending` with its figure. A dash is a corner at which the
-row is not taken, "n.m." a corner at which the bench ran but the figure could
-not be measured because edges were lost.
+transmitter, rx_por and the calibration blocks from their schematics. Every
+row that is not met is listed in `signoff/pending` with its figure. A dash
+is a corner at which the row is not taken, "n.m." a corner at which the
+bench ran but the figure could not be measured because edges were lost.
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -52,14 +54,21 @@ not be measured because edges were lost.
 | supply_current, 1 Mb/s | <= 0.4 mA | 0.371 mA | - | - | - | met |
 | energy, 100 Mb/s PRBS7 (stretch) | <= 150 pJ/bit | 462 pJ/bit | - | - | - | printed |
 | startup, errors | 0 | 0 | 0 | 0 | 0 | met |
-| model_agreement | <= 10 % | not built | - | - | - | pending |
-| calibration rows (seven) | | not built | - | - | - | pending |
+| model_agreement, model against transistors | <= 10 % | 0.02 % | - | - | - | met |
+| calibration_bench, failures | 0 | 0 | - | - | - | met |
+| calibration_reset, unknown outputs | 0 | 0 | - | - | - | met |
+| calibration_routed, violations | 0 | 0 | - | - | - | met |
+| calibration_setup_slow, calibration_hold_slow | >= 0 ns | 14.82, 0.349 ns | - | - | - | met |
+| calibration_setup_fast, calibration_hold_fast | >= 0 ns | 15.38, 0.116 ns | - | - | - | met |
 
 The project adds the following rows of its own. The counter bench gives the
 E and bridge extremes, the opposite current and the transmitter latency (IN
 at mid-swing to 20 mA of coil current). The crossing bench is the delay
 bench with the transmitter die at the opposite process corner (ff where the
-receiver is at ss, ss where it is at tt or ff).
+receiver is at ss, ss where it is at tt or ff). The refresh bench fires
+refresh transitions at both IN levels with IN held static, and the
+residual_sense and code_shift benches take the calibration's analog blocks
+alone.
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -74,6 +83,13 @@ receiver is at ss, ss where it is at tt or ff).
 | crossing_errors | 0 | 0 | 0 | 0 | 9 | pending |
 | crossing_tpd | <= 3 ns | 1.38 ns | 1.81 ns | 1.56 ns | n.m. | pending |
 | startup_fired, errors from the second edge | 0 | 0 | - | - | - | met |
+| refresh_errors, IN static | 0 | 2 | 2 | 0 | 2 | pending |
+| refresh_drive_width, share of an IN edge's | >= 90 % | 0 % | 0 % | 0 % | 0 % | pending |
+| refresh_pulse, peak share of an IN edge's | >= 80 % | 0 % | 0 % | 0 % | 0 % | pending |
+| code_held, code_passed, wrong code outputs | 0 | 0 | 0 | 0 | 0 | met |
+| code_shift_delay | <= 10 ns | 2.45 ns | 3.99 ns | 2.58 ns | 1.66 ns | met |
+| residual_offset, no mismatch | <= 10 mV | 0.53 mV | 0.53 mV | 0.07 mV | 2.10 mV | met |
+| residual_decision | <= 5 ns | 1.10 ns | 1.67 ns | 1.28 ns | 0.80 ns | met |
 | rx_core.toml core_errors, drawn core alone | 0 | 0 | 0 | 0 | 0 | met |
 
 The same run prints the blanking width W_b of the delay bench (0.95, 1.21,
@@ -81,9 +97,12 @@ The same run prints the blanking width W_b of the delay bench (0.95, 1.21,
 after the reverse phase (32, 100, 10 and 36 % of the peak; at slow the
 reverse pulse does not reach the bridge) and the transmitter energy (913,
 681, 704 and 1147 pJ per edge). The drawn core passes DRC and LVS, holds
-22,878 um2 and 898 fF of wiring, and its two planted faults, one in the
-layout and one in the wiring of ST_L's hold against ST_H's blanking, are
-caught.
+22,878 um2 and 898 fF of wiring, and its three planted faults (the
+stretcher's timer capacitor at the width of one finger, which moves the
+model's blanking, ST_L's hold wired to its own blanking, and ST_H's timer
+drawn too narrow) are caught, as are the transmitter's reverse timer at the
+wrong length and the calibration keeping a code whose residual turned
+negative.
 
 ## Commands
 
@@ -91,16 +110,24 @@ The main job runs the PRBS7 bench at 500 Mb/s at the typical corner:
 
     make prbs7
 
-The tests of the measurement and pattern code run with:
+The tests of the measurement, pattern, model-fitting and flow-report code
+run with:
 
     make test
 
 Both install what they need. `make` (all) writes the bench stimuli and draws
 the receiver core into build/layout/rx_core.gds. `make signoff` runs the
-channel's sign-off, `make counter-codes` the counter bench at delay codes 00
-and 11 at slow and fast, and `make crossed` each block's shortest bench at
-the crossed corners of `signoff/crossed/altispan_crossed.toml`, all outside
-CI. Their last results are recorded in the datasheet, section 6.
+channel's sign-off. The following targets run outside CI, and their last
+results are recorded in the datasheet.
+
+| Target | Runs |
+|---|---|
+| `make counter-codes` | the counter bench at delay codes 00 and 11 at slow and fast |
+| `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/altispan_crossed.toml` |
+| `make model-params` | the model bench at the four corners, and the fitted parameter files into model/params |
+| `make model-prbs15` | PRBS15 at 500 Mb/s on the model with each corner's parameters |
+| `make model-cm-sweep` | the model's common-mode slew sweep of both polarities up to the failing rate |
+| `make calib-bench`, `calib-reset`, `calib-flow` | the calibration logic's benches and its stock flow, as CI runs them |
 
 ## Sign-off
 
@@ -108,29 +135,34 @@ The project needs the `signoff` tool. `signoff/altispan.toml` runs every
 bench at every corner and judges each figure against the locked limits, with
 the receiver core simulated from its extraction. `signoff/rx_core.toml`
 checks the drawn core alone: DRC, LVS, C-only extraction, the core bench
-and its two planted faults. The last line of each run is the verdict, and
+and its three planted faults. The last line of each run is the verdict, and
 only SIGNOFF PASS is signed off. Everything that fails is on the pending
 list, `signoff/pending`, which CI prints. The continuous integration script
-is `.ci/run`.
+is `.ci/run`. It also needs Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, and KLayout, as installed on the
+build machine.
 
-The run of `.ci/run` on a clean clone of commit b65a758, with the same
-figures as the sign-off run above, exited 0 after 24 minutes on 8 cores and
-162 CPU minutes in all, more than the 160 aimed at (listed). The analysis
-time that ngspice printed for each bench is given below, as the longest
-single run and the sum over the bench's runs.
+That run of `.ci/run` exited 0 after 23 minutes on 8 cores and 170 CPU
+minutes in all, more than the 160 aimed at (listed). The analysis time that
+ngspice printed for each bench is given below, as the longest single run and
+the sum over the bench's runs. The logic benches and the stock flow took
+about 2 CPU minutes together.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| prbs7 | 4 | 460 s | 1669 s |
-| cmti (50 and 130 kV/us) | 8 | 480 s | 3468 s |
-| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 92 s | 2752 s |
-| counter | 4 | 50 s | 175 s |
-| crossing | 4 | 89 s | 327 s |
-| supply | 1 | 52 s | 52 s |
-| energy | 1 | 477 s | 477 s |
-| startup and startup_fired | 5 | 80 s | 346 s |
-| planted circuit fault | | | 182 s |
-| rx_core.toml, whole | | | 1 min of wall time |
+| cmti (50 and 130 kV/us) | 8 | 471 s | 3292 s |
+| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 93 s | 2734 s |
+| prbs7 | 4 | 445 s | 1649 s |
+| energy | 1 | 437 s | 437 s |
+| crossing | 4 | 82 s | 310 s |
+| startup and startup_fired | 6 | 79 s | 411 s |
+| refresh | 4 | 61 s | 208 s |
+| counter | 4 | 52 s | 192 s |
+| model (block runs and the transistor delay bench, tt) | 2 | 86 s | 161 s |
+| supply | 1 | 50 s | 50 s |
+| residual_sense and code_shift | 8 | 3 s | 15 s |
+| planted circuit fault of altispan.toml | 4 | 48 s | 179 s |
+| rx_core.toml, whole | | | 1.5 min of wall time |
 
 ## Layout of the repository
 
@@ -138,9 +170,12 @@ single run and the sum over the bench's runs.
 |---|---|
 | cells | one SPICE subcircuit a file, the leaf cells and the levels tx, rx_core and rx |
 | layout | KLayout script that draws rx_core from the kit's PCells, and its picture generator |
-| bench | ngspice benches, the coil pair and channel fixtures, and the crossing command bench |
+| bench | ngspice benches, the coil pair and channel fixtures, and the command benches (crossing, model, calibration) |
+| model | real-number SystemVerilog model of the channel, its pattern testbench and long runs, and the fitted parameter files |
+| rtl | the calibration logic tx_calibration |
+| flow | stock OpenROAD flow settings and the timing script of tx_calibration |
 | stimulus | generator of the bench data patterns (PWL sources, built into build/stim by make) |
-| measure | error count, edge timing and coil-current slopes from a bench's waveforms |
+| measure | error count, edge timing, coil-current slopes and the model fit from a bench's waveforms |
 | signoff | sign-off configurations, the locked limits, the pending list and the crossed corners |
-| tests | unit tests, their cases, and the planted faults |
+| tests | unit tests, the calibration testbenches, their cases, and the planted faults |
 | doc | datasheet, design review, design failures, and the datasheet plots with their generators |
