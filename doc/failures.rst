@@ -432,28 +432,32 @@ IN level, gave 2 errors at tt on the transmitter of commit f1116bf. A
 rising refresh transition fired a drive pulse 1.2 ns late with a peak of
 186 mA against 244 mA for an IN edge, and a falling one fired none,
 because rf_b trails rf_n by one inverter on the XOR gate of q (design
-review, finding 21). A refresh also repeats the sense of the last edge, so
-the low side that carries the freewheel current must turn off through the
-8 um NMOS of its branch alone, and the bridge conducts from VDD_TX to
-ground meanwhile. The falling refresh transition with IN low set OUT high
-against IN about 3 ns later at tt, slow and fast, so the rising IN edge
-that followed found OUT already high. Two changes were tried, and neither
-was taken. A kick that drives rf_n and rf_b hard after each refresh
-transition, with the timer of q fed from its own delayed copy of refresh,
-fired pulses at least 95 % as wide as an IN edge's at every corner and left
-the delay bench at tt within 3 ps, but the counter bench at fast then gave
-an opposite current of 400 % and a bridge node of -0.73 V, because the
-falling edge's T_A had been set with rf_b bouncing on the q gate, where the
-kick now holds it. Widening the branch NMOS to 24 um as well cleared the
-OUT edges in the refresh bench at every corner (the peak of the weakest
-refresh pulse 65 to 95 % of an IN edge's), but the counter bench at fast
-gave an opposite current of 59 % and a bridge node of -0.58 V, and 22 %
-and -0.32 V with the wider NMOS alone. The kick and the wider NMOS were run
-by the refresh and counter benches at every corner, and the two changes
-apart on scratch copies of the counter bench's deck at fast. This failure
-is open. The refresh path needs a T_A that does not depend on the refresh
-nets, and a turn-off of the freewheeling low side that the drive phase of a
-repeated sense starts.
+review, finding 21). In the refresh bench's waveforms at tt (commit
+2dfda01), rf_n took 1.5 ns to rise after refresh fell with IN high,
+because its 1 um inverter drives about 50 um of XOR gates, and c_n fell
+0.9 ns after refresh while rf_b was still high, so q never left its level.
+A refresh also repeats the sense of the last edge, so the low side that
+carries the freewheel current must turn off through the 8 um NMOS of its
+branch alone, and the bridge conducts from VDD_TX to ground meanwhile. The
+falling refresh transition with IN low set OUT high against IN about 3 ns
+later at tt, slow and fast, so the rising IN edge that followed found OUT
+already high. Two changes were tried, and neither was taken. A kick that
+drives rf_n and rf_b hard after each refresh transition, with the timer of
+q fed from its own delayed copy of refresh, fired pulses at least 95 % as
+wide as an IN edge's at every corner and left the delay bench at tt within
+3 ps, but the counter bench at fast then gave an opposite current of 400 %
+and a bridge node of -0.73 V, because the falling edge's T_A had been set
+with rf_b bouncing on the q gate, where the kick now holds it. Widening
+the branch NMOS to 24 um as well cleared the OUT edges in the refresh
+bench at every corner (the peak of the weakest refresh pulse 65 to 95 % of
+an IN edge's), but the counter bench at fast gave an opposite current of
+59 % and a bridge node of -0.58 V, and 22 % and -0.32 V with the wider
+NMOS alone. The kick and the wider NMOS were run by the refresh and
+counter benches at every corner, and the two changes apart on scratch
+copies of the counter bench's deck at fast. This failure is open. The
+refresh path needs a T_A that does not depend on the refresh nets, and a
+turn-off of the freewheeling low side that the drive phase of a repeated
+sense starts.
 
 1.30 A floating stack node that slowed ngspice fivefold
 -------------------------------------------------------
