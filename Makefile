@@ -52,8 +52,12 @@ crossed: stimuli layout
 	done
 
 # receiver core GDS, drawn from the kit's PCells
+# The kit's PCell library writes each preprocessed module to one fixed name
+# in the temporary folder, so builds that run side by side (the planted
+# layout faults) get a folder each.
 layout:
-	$(PYTHON_EXE) layout/rx_core.py build/layout/rx_core.gds
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/rx_core.py build/layout/rx_core.gds; \
+		status=$$?; rm -rf $$scratch; exit $$status
 
 clean:
 	rm -rf build

@@ -471,3 +471,16 @@ in weak inversion. With the devices of each stack swapped, the device that
 is off at rest sits at the output and the count fell back to 3. The kick
 was not taken (section 1.29), and the rule is kept for stacks that hold a
 node at rest.
+
+1.31 Layout builds that ran side by side
+----------------------------------------
+
+In the run of ``.ci/run`` on a clean clone of commit 8fd977e, the build of
+the planted fault stretch_timer_cap stopped in the kit's PCell library with
+a file not found, for a module file that exists, and the faults check of
+rx_core.toml failed. The library preprocesses each PCell module into one
+fixed file name in the temporary folder, so two layout builds that run at
+the same time (the planted layout faults, or another build on the machine)
+rewrite each other's copy. The layout target now gives each build its own
+temporary folder, and three builds started together gave the same GDS as
+one alone.
