@@ -127,7 +127,8 @@ have the following ports. VDD_CORE (1.08 to 1.32 V) and VDD_TX share gnd_tx.
    * - tx_calibration
      - busy
      - output
-     - IN must be held static while busy is high
+     - high from reset until the calibration has ended, IN must be held
+       static meanwhile
    * - tx_calibration
      - error, done
      - output
@@ -275,7 +276,7 @@ reverses the current.
 .. code-block:: text
 
     CLK       _/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\_/'\
-    busy      ______/'''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''\___
+    busy      ''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''\___
     refresh   ____________/'''''''''''''''''\_________________/'''''''''''''''\___________
     code      ==01==================X===10============X===11==========X===10==============
     residual  xxxxxxxxxxxxxxxxxx 1 xxxxxxxxxxxxxxx 1 xxxxxxxxxxxxx 0 xxxxxxxxxxxxxxxxxxxxx
@@ -290,9 +291,11 @@ later. The diagram is not to scale.
 
 A refresh lobe close to an IN edge can land inside the other lobe's
 blanking, or place its counter lobe just after it, and leave OUT wrong until
-a later edge. busy therefore rises one CLK cycle before the first refresh
-transition and falls 80 ns after the last, and the gate driver must hold IN
-static while busy is high. The refresh bench holds IN this way (section 8).
+a later edge. busy is therefore high from reset until 80 ns after the last
+refresh transition, at least one CLK cycle before the first, and the gate
+driver must hold IN static while busy is high. Reset sets busy at once,
+because clearing a high refresh output fires a pulse too. The refresh bench
+holds IN this way (section 8).
 
 4.3 Sense and code blocks
 -------------------------
@@ -637,7 +640,17 @@ The transmitter values are effective fits and not device values. At slow,
 where the reverse does not reach the bridge, the fit gives R_LOOP 0.15 Ohm
 and V_DRIVE 1.74 V, and at the other corners the fitted reverse runs past
 zero, as the transistors' current does. T_B_STEP is the plan's 30 ps, since
-the block runs are at code 01 alone.
+the block runs are at code 01 alone. The committed parameter files are not
+compared in CI with the bench's fresh fit.
+
+Because T_D is counted from the model's own E crossing, the model's delay
+agrees with the transistors' for an isolated edge whatever the lobe's size.
+In a run that refitted the tt blocks of the sign-off run with the
+front-end gain at 0.45 of its value, the agreement was still 0.02 %. The
+agreement figure therefore shows that the fit is consistent, and not that
+the lobe at E is right, on which the common-mode sweep depends. Counting
+T_D from the transistors' E crossing gave 4 false edges at fast in the
+model, so the lobe's amplitude needs a figure of its own (listed).
 
 6.3 Long runs
 -------------
@@ -673,7 +686,11 @@ the first failing slew.
 At slow_cold with the falling step the ramp takes about 40 mV off the lobe
 of a rising data edge at E, the lobe then stays past V_t for less than the
 0.40 ns firing delay, and ST_L fires on the counter lobe instead. That
-margin above the 130 kV/us stretch row is thin. The figure below is drawn by
+margin above the 130 kV/us stretch row is thin. The model adds the common
+mode at E without the front end's high-pass, as the plan's formula does, so
+its failing slews are pessimistic (14 mV against 0.05 mV at E 10 ns into a
+50 kV/us ramp at tt, by the model's equations with and without the
+high-pass). The figure below is drawn by
 ``doc/plots/cm_sweep.py`` from the record of the same run.
 
 .. image:: plots/cm_sweep.png

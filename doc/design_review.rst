@@ -13,7 +13,10 @@ finding below held for the plan as it then stood. The redesigned
 transmitter and receiver cells were then read by one more reviewer, given
 only the requirement, the plan and the cells, who ran the project's benches
 and decks of its own on the cells as they stood at commit 4d51e8f
-(findings 15 to 22). The table gives the failing
+(findings 15 to 22). The calibration logic and the channel model were read
+by one more reviewer, given the requirement, the plan and those files, who
+ran their benches and cases of its own at commit 8fd977e (findings 23 to
+26). The table gives the failing
 case, its severity, the fix taken into the design, and the bench or run that
 covers it.
 
@@ -234,9 +237,9 @@ covers it.
      - major
      - Open. The refresh bench shows the case, and a refresh that repeats
        the last edge's sense also leaves the freewheeling low side to turn
-       off through a small NMOS, so the first refresh after power-up sets
-       OUT against IN. Two changes were tried and not taken (design
-       failures, section 1.29).
+       off through a small NMOS, so the falling refresh transition with IN
+       low sets OUT against IN. Two changes were tried and not taken
+       (design failures, section 1.29).
      - the refresh bench at every corner, its rows listed as not met.
    * - 22
      - V_t of the Schmitt pair at slow_cold is 131 mV in the Schmitt bench,
@@ -247,3 +250,33 @@ covers it.
        blank_n on a 10 ns ramp. V_t at slow_cold is still above 110 mV and
        the bench's lobe is still larger than the channel's (both listed).
      - the Schmitt bench at every corner.
+   * - 23
+     - A reset while refresh is high clears it, which fires a pulse, and
+       cleared busy at the same instant. With IN falling 0.85 ns later, as
+       busy allowed, the model left OUT high with IN low at every corner.
+     - major
+     - Fixed. Reset sets busy, which stays high until the calibration that
+       follows has ended.
+     - the calibration bench's case of a reset in the run, which fails on
+       the earlier logic.
+   * - 24
+     - The model's firing delay is fitted from its own E crossing, so its
+       delay agrees with the transistors' whatever the lobe's size: 0.02 %
+       with the front-end gain at 0.45 of its value.
+     - major
+     - Open and listed. A figure for the lobe's amplitude at E is needed.
+     - none yet.
+   * - 25
+     - The model adds the common mode at E without the front end's
+       high-pass: 14 mV against 0.05 mV at E 10 ns into a 50 kV/us ramp at
+       tt.
+     - minor
+     - Open and listed. The datasheet calls the sweep pessimistic.
+     - make model-cm-sweep, outside CI.
+   * - 26
+     - The committed parameter files that the calibration bench reads are
+       not compared in CI with the model bench's fresh fit, so a circuit
+       change could leave them stale.
+     - minor
+     - Open and listed. They equal the fit of the CI run of 2dfda01.
+     - none yet.

@@ -484,3 +484,15 @@ the same time (the planted layout faults, or another build on the machine)
 rewrite each other's copy. The layout target now gives each build its own
 temporary folder, and three builds started together gave the same GDS as
 one alone.
+
+1.32 A reset that fired a pulse outside busy
+--------------------------------------------
+
+The calibration logic cleared refresh and busy together on reset. With
+refresh high, after an odd number of pulses, the clear is one more refresh
+transition and fires a pulse, while busy already allowed the gate driver
+to move IN. In the channel model with the tt parameters, IN falling 0.85 ns
+after such a reset left OUT high. Reset now sets busy, which stays high
+until the calibration that follows has ended, and the calibration bench
+has a case that resets the logic while its first pulse settles, which
+fails on the earlier logic.

@@ -66,8 +66,8 @@ module tx_calibration #(
     // Code search
     // ------------------------------------------------------------------------
     // A reset while refresh is high clears it and so fires one pulse of IN's
-    // present sense outside busy. It carries no data, and the receiver keeps
-    // its output.
+    // present sense. busy is therefore set by reset at the same instant, and
+    // IN stays held until the calibration that follows has ended.
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -75,7 +75,7 @@ module tx_calibration #(
             count   <= '0;
             refresh <= 1'b0;
             code    <= CODE_FIRST;
-            busy    <= 1'b0;
+            busy    <= 1'b1;
             error   <= 1'b0;
             done    <= 1'b0;
         end else begin

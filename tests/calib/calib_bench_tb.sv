@@ -24,7 +24,7 @@ module calib_bench_tb;
 
     // comparator offset, A
     localparam real OFFSET = 2e-3;
-    localparam int  CASES  = 8;
+    localparam int  CASES  = 9;
 
     // Reverse time at which the residual falls to the comparator's offset,
     // from the coil's exponential charge and discharge. It only places the
@@ -100,6 +100,30 @@ module calib_bench_tb;
     `CALIB_CROSSING(5, "keep 10",  2,  1.5, 1'b1, 9.9)
     `CALIB_CROSSING(6, "keep 11",  3,  2.5, 1'b0, 1.7)
     `CALIB_CROSSING(7, "reversed", 0, -0.5, 1'b1, 15.2)
+
+    // ------------------------------------------------------------------------
+    // Reset during a run
+    // ------------------------------------------------------------------------
+    // Reset arrives while the first pulse at code 01 settles, with refresh
+    // high, so clearing it fires a pulse.
+
+    calib_harness #(
+        .NAME        ("reset in the run"),
+        .T_LATENCY   (calib_tt::TX_T_LATENCY),
+        .T_A         (calib_tt::TX_T_A),
+        .T_B01       (T_ZERO - 1.5 * STEP),
+        .T_B_STEP    (calib_tt::TX_T_B_STEP),
+        .V_DRIVE     (calib_tt::TX_V_DRIVE),
+        .R_LOOP      (calib_tt::TX_R_LOOP),
+        .R_FW        (calib_tt::TX_R_FW),
+        .L_COIL      (calib_tt::TX_L_COIL),
+        .OFFSET      (OFFSET),
+        .CASE_CODE   (2),
+        .IN_LEVEL    (1'b1),
+        .CLOCK_PHASE (4.4),
+        .SEED        (9),
+        .RESET_AT    (90.0)
+    ) reset_case (.failures(failures[8]), .finished(finished[8]));
 
     // ------------------------------------------------------------------------
     // Result

@@ -18,7 +18,8 @@ module calib_harness #(
     parameter int  CASE_CODE   = -1,
     parameter bit  IN_LEVEL    = 1'b1,
     parameter real CLOCK_PHASE = 0.0,
-    parameter int  SEED        = 1
+    parameter int  SEED        = 1,
+    parameter real RESET_AT    = 0.0    // ns after the first release, 0 for none
 ) (
     output int failures,
     output bit finished
@@ -148,7 +149,10 @@ module calib_harness #(
     // Busy rule
     // ------------------------------------------------------------------------
 
+    // busy is read just after the transition, because reset moves both at
+    // one instant.
     always @(refresh) if (monitoring) begin
+        #0.001;
         if (!busy) fail("refresh transition outside busy");
         if (refresh_count == 0) begin
             first_refresh = $realtime;
@@ -244,6 +248,16 @@ module calib_harness #(
         #(RELEASE_TIME - $realtime);
         monitoring = 1'b1;
         reset_n    = 1'b1;
+
+        // reset again in the middle of the run, then start the count afresh
+        if (RESET_AT > 0.0) begin
+            #(RESET_AT);
+            reset_n = 1'b0;
+            #(2 * PERIOD);
+            refresh_count = 0;
+            reset_n       = 1'b1;
+        end
+
         fork
             wait (done === 1'b1);
             #(RUN_LIMIT) fail("done never asserted");
