@@ -315,8 +315,9 @@ VDD_CORE is absent and passes the logic's code once VDD_CORE is up.
 tx_calibration is synthesised and routed by the kit's stock OpenROAD flow
 with the sg13g2 standard cells, repaired at the slow and fast library
 corners, and timed by OpenSTA with one corner loaded at a time and a 5 %
-derate. The results of the flow are given below (calib_flow bench of the
-sign-off run named in section 5).
+derate. The results of the flow are given below, from the calib_flow bench
+of the run of ``.ci/run`` on a clean clone of commit 4ed0667, which holds
+the reset of section 4.2.
 
 .. list-table::
    :header-rows: 1
@@ -324,15 +325,15 @@ sign-off run named in section 5).
    * - Figure
      - Value
    * - Cells, of them flip-flops
-     - 79, 19
+     - 78, 19
    * - Cell area, die area
-     - 1,519 um2, 10,282 um2
+     - 1,501 um2, 10,190 um2
    * - Detailed-route and antenna violations
      - 0
    * - Setup and hold slack, slow corner (1.08 V, 125 C)
-     - 14.82 ns, 0.349 ns
+     - 14.82 ns, 0.348 ns
    * - Setup and hold slack, fast corner (1.32 V, -40 C)
-     - 15.38 ns, 0.116 ns
+     - 15.38 ns, 0.115 ns
 
 5 Electrical Characteristics
 ============================

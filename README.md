@@ -39,6 +39,9 @@ transmitter, rx_por and the calibration blocks from their schematics. Every
 row that is not met is listed in `signoff/pending` with its figure. A dash
 is a corner at which the row is not taken, "n.m." a corner at which the
 bench ran but the figure could not be measured because edges were lost.
+The run of `.ci/run` on a clean clone of commit 4ed0667, whose calibration
+logic sets busy on reset, gave the same verdicts and figures except the
+flow's slacks, which are given here from that run.
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -58,8 +61,8 @@ bench ran but the figure could not be measured because edges were lost.
 | calibration_bench, failures | 0 | 0 | - | - | - | met |
 | calibration_reset, unknown outputs | 0 | 0 | - | - | - | met |
 | calibration_routed, violations | 0 | 0 | - | - | - | met |
-| calibration_setup_slow, calibration_hold_slow | >= 0 ns | 14.82, 0.349 ns | - | - | - | met |
-| calibration_setup_fast, calibration_hold_fast | >= 0 ns | 15.38, 0.116 ns | - | - | - | met |
+| calibration_setup_slow, calibration_hold_slow | >= 0 ns | 14.82, 0.348 ns | - | - | - | met |
+| calibration_setup_fast, calibration_hold_fast | >= 0 ns | 15.38, 0.115 ns | - | - | - | met |
 
 The project adds the following rows of its own. The counter bench gives the
 E and bridge extremes, the opposite current and the transmitter latency (IN
@@ -142,8 +145,9 @@ is `.ci/run`. It also needs Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under FLOW_HOME, and KLayout, as installed on the
 build machine.
 
-That run of `.ci/run` exited 0 after 23 minutes on 8 cores and 170 CPU
-minutes in all, more than the 160 aimed at (listed). The analysis time that
+The run of `.ci/run` on commit 2dfda01 exited 0 after 23 minutes on 8
+cores and 170 CPU minutes in all, and that on commit 4ed0667 after 24
+minutes and 175 CPU minutes, more than the 160 aimed at (listed). The analysis time that
 ngspice printed for each bench is given below, as the longest single run and
 the sum over the bench's runs. The logic benches and the stock flow took
 about 2 CPU minutes together.
