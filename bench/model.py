@@ -14,26 +14,19 @@ from crossing import crossed_deck
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
 
+from channel_runs import RunError, compile_model, edge_lines, simulate  # noqa: E402
 from measure.model_fit import COLUMNS, fit, parameter_file, peak_current  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 from stimulus.patterns import PATTERNS  # noqa: E402
 
-MODEL = ["altispan_tx.sv", "altispan_rx.sv", "altispan_channel.sv", "altispan_channel_tb.sv"]
 DELAY_STOP = 342e-9
 
 
 def fail(message):
     print(f"model: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def edge_file(pattern, path):
-    """IN edges of a pattern at the middle of each PWL ramp, one "seconds level" pair a line."""
-    points = PATTERNS[pattern]()
-    lines = [f"{(early + late) / 2:.9e} {after}"
-             for (early, before), (late, after) in zip(points, points[1:]) if after != before]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def delay_figures(path, in_swing, out_swing):
@@ -77,23 +70,18 @@ def main():
         values, errors = fit(table, time, supply, supply_tx, coupling)
     except MeasureError as error:
         fail(f"fit: {error}")
-    (folder / f"{corner}.svh").write_text(parameter_file(values, corner))
+    parameters = folder / f"{corner}.svh"
+    parameters.write_text(parameter_file(values, corner))
 
     # model on the delay pattern
     work = folder / "model_sim"
-    work.mkdir(exist_ok=True)
-    (work / "altispan_params.svh").write_text(parameter_file(values, corner))
-    edge_file("delay_16", work / "edges.txt")
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(work), "-o", str(work / "channel.vvp")]
-        + [str(ROOT / "model" / name) for name in MODEL], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        fail(f"iverilog: {compiled.stderr.strip()}")
-    simulated = subprocess.run(
-        ["vvp", "-n", str(work / "channel.vvp"), f"+edges={work / 'edges.txt'}",
-         f"+record={work / 'model.dat'}", f"+stop={DELAY_STOP:.6e}"], capture_output=True, text=True)
-    if simulated.returncode != 0 or "FATAL" in simulated.stdout or not (work / "model.dat").exists():
-        fail(f"vvp: {(simulated.stdout + simulated.stderr).strip()}")
+    edges = work / "edges.txt"
+    try:
+        program = compile_model(parameters, work)
+        edges.write_text("\n".join(edge_lines(PATTERNS["delay_16"]())) + "\n")
+        simulate(program, edges, work / "model.dat", DELAY_STOP)
+    except RunError as error:
+        fail(str(error))
 
     # comparison
     model_tpd, model_pwd = delay_figures(work / "model.dat", 1.0, 1.0)

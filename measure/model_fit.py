@@ -4,7 +4,7 @@
 
 import math
 
-from measure.waveform import MeasureError, edges
+from measure.waveform import MeasureError, edges, segment_crossing
 
 STEP         = 2e-12
 L_COIL       = 5e-9
@@ -14,6 +14,8 @@ LOBE_WINDOW  = 8e-9
 
 COLUMNS = ["data_in", "coil", "e_node", "mid", "fire_h_n", "fire_l_n", "blank_h", "blank_l", "data_out",
            "supply", "ramp_e", "ramp_mid", "ramp_fire_h_n", "ramp_fire_l_n"]
+
+PULSE_NAMES = ("TX_T_LATENCY", "TX_T_A", "TX_T_B01", "TX_V_DRIVE", "TX_R_LOOP", "TX_R_FW")
 
 NAMES = ["TX_T_LATENCY", "TX_T_A", "TX_T_B01", "TX_T_B_STEP", "TX_V_DRIVE", "TX_R_LOOP", "TX_R_FW",
          "TX_L_COIL", "COUPLING", "FE_GAIN", "FE_TAU_HP", "FE_TAU_LP", "FE_V_MID", "RX_V_T_H", "RX_V_T_L",
@@ -45,7 +47,7 @@ def crossing(time, values, level, start, rising):
             continue
         before, after = values[index - 1], values[index]
         if (rising and before < level <= after) or (not rising and before > level >= after):
-            return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+            return segment_crossing(time, values, index, level)
     sense = "rises above" if rising else "falls below"
     raise MeasureError(f"nothing {sense} {level:.4g} after {start:.4g} s")
 
@@ -189,8 +191,7 @@ def fit_transmitter(time, coil, edge_times, supply, step=STEP):
     best, score = minimise(cost, best, scaled_scales)
     values = [best[axis] * 1e-9 if axis < 3 else best[axis] for axis in range(6)]
     rms = math.sqrt(score / (2 * count))
-    names = ["TX_T_LATENCY", "TX_T_A", "TX_T_B01", "TX_V_DRIVE", "TX_R_LOOP", "TX_R_FW"]
-    return dict(zip(names, values)), rms
+    return dict(zip(PULSE_NAMES, values)), rms
 
 
 # ----------------------------------------------------------------------------
@@ -297,7 +298,7 @@ def fit(table, time, supply, supply_tx, coupling, ramp_start=(240e-9, 270e-9)):
     tx, current_rms = fit_transmitter(time, table["coil"], [rising, falling], supply_tx)
 
     count = int(LOBE_WINDOW / STEP)
-    pulse = [tx[name] for name in ("TX_T_LATENCY", "TX_T_A", "TX_T_B01", "TX_V_DRIVE", "TX_R_LOOP", "TX_R_FW")]
+    pulse = [tx[name] for name in PULSE_NAMES]
     currents = [coil_current(pulse, sense, count) for sense in (1.0, -1.0)]
     front, e_rms = fit_frontend(time, table["e_node"], table["mid"], [rising, falling], currents, coupling)
 
@@ -336,7 +337,7 @@ def fit(table, time, supply, supply_tx, coupling, ramp_start=(240e-9, 270e-9)):
 
 
 def peak_current(values):
-    pulse = [values[name] for name in ("TX_T_LATENCY", "TX_T_A", "TX_T_B01", "TX_V_DRIVE", "TX_R_LOOP", "TX_R_FW")]
+    pulse = [values[name] for name in PULSE_NAMES]
     return max(coil_current(pulse, 1.0, int(PULSE_WINDOW / STEP)))
 
 

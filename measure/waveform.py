@@ -62,7 +62,7 @@ class Edge:
     rising: bool
 
 
-def _crossing(time, values, index, level):
+def segment_crossing(time, values, index, level):
     """Time at which the segment ending at index crosses level, linearly interpolated."""
     t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
     if v1 == v0:
@@ -89,7 +89,7 @@ def edges(time, values, swing, start=0.0):
     for index in range(first + 1, len(time)):
         value, previous = values[index], values[index - 1]
         if (previous - middle) * (value - middle) < 0 or value == middle:
-            last_middle = _crossing(time, values, index, middle)
+            last_middle = segment_crossing(time, values, index, middle)
         if not level and value > high:
             found.append(Edge(last_middle, True))
             level = True

@@ -34,37 +34,49 @@ class RunError(Exception):
 # One model run
 # ----------------------------------------------------------------------------
 
-def edge_lines(bits):
-    """IN edges at the middle of each ramp of the bench's PWL, one "seconds level" pair a line."""
-    points = levels_to_pwl(bits, BIT)
+def edge_lines(points):
+    """IN edges at the middle of each ramp of a PWL, one "seconds level" pair a line."""
     return [f"{(early + late) / 2:.9e} {after}"
             for (early, before), (late, after) in zip(points, points[1:]) if after != before]
 
 
-def compile_corner(corner, work):
-    """The model compiled with one corner's parameter file."""
+def compile_model(parameters, work):
+    """The model compiled with the given parameter file."""
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "model" / "params" / f"{corner}.svh", work / "altispan_params.svh")
+    shutil.copy(parameters, work / "altispan_params.svh")
     program = work / "channel.vvp"
     run = subprocess.run(["iverilog", "-g2012", "-I", str(work), "-o", str(program)]
                          + [str(ROOT / "model" / name) for name in SOURCES], capture_output=True, text=True)
     if run.returncode != 0:
-        raise RunError(f"iverilog at {corner}: {run.stderr.strip()}")
+        raise RunError(f"iverilog with {parameters.name}: {run.stderr.strip()}")
     return program
+
+
+def compile_corner(corner, work):
+    """The model compiled with one corner's committed parameter file."""
+    return compile_model(ROOT / "model" / "params" / f"{corner}.svh", work)
+
+
+def simulate(program, edges, record, stop, ground=None):
+    """One model run from an edge file, writing IN and OUT to record."""
+    command = ["vvp", "-n", str(program), f"+edges={edges}", f"+record={record}", f"+stop={stop:.6e}"]
+    if ground is not None:
+        command.append(f"+ground={ground}")
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0 or "FATAL" in run.stdout or not record.exists():
+        raise RunError(f"vvp on {record.stem}: {(run.stdout + run.stderr).strip()}")
 
 
 def errors(program, work, name, bits, stop, least_edges, ground=None):
     """Error count of the model on a bit pattern, with an optional ground PWL."""
     edges = work / f"{name}_edges.txt"
     record = work / f"{name}.dat"
-    edges.write_text("\n".join(edge_lines(bits)) + "\n")
-    command = ["vvp", "-n", str(program), f"+edges={edges}", f"+record={record}", f"+stop={stop:.6e}"]
+    edges.write_text("\n".join(edge_lines(levels_to_pwl(bits, BIT))) + "\n")
+    ground_file = None
     if ground is not None:
-        (work / f"{name}_ground.txt").write_text("".join(f"{moment:.9e} {level:.6g}\n" for moment, level in ground))
-        command.append(f"+ground={work / f'{name}_ground.txt'}")
-    run = subprocess.run(command, capture_output=True, text=True)
-    if run.returncode != 0 or "FATAL" in run.stdout or not record.exists():
-        raise RunError(f"vvp on {name}: {(run.stdout + run.stderr).strip()}")
+        ground_file = work / f"{name}_ground.txt"
+        ground_file.write_text("".join(f"{moment:.9e} {level:.6g}\n" for moment, level in ground))
+    simulate(program, edges, record, stop, ground_file)
 
     measured = subprocess.run(
         [sys.executable, "-m", "measure.channel", "errors", str(record), "--in-swing", "1", "--out-swing", "1",
