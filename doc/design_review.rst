@@ -16,7 +16,11 @@ and decks of its own on the cells as they stood at commit 4d51e8f
 (findings 15 to 22). The calibration logic and the channel model were read
 by one more reviewer, given the requirement, the plan and those files, who
 ran their benches and cases of its own at commit 8fd977e (findings 23 to
-26). The table gives the failing
+26). The revised transmitter plan (edges and levels at the bridge, ratio
+codes, refresh through an ordinary edge event, time-outs) was read by one
+more reviewer by hand calculation, given the requirement, the revised plan,
+the transmitter cells and the measured failures of commit 9d59654
+(findings 27 to 31). The table gives the failing
 case, its severity, the fix taken into the design, and the bench or run that
 covers it.
 
@@ -280,3 +284,51 @@ covers it.
      - minor
      - Open and listed. They equal the fit of the CI run of 2dfda01.
      - none yet.
+   * - 27
+     - At slow the coil carries 249 mA into about 4 pF at t1, which slews
+       past -0.5 V about 56 ps after P1 cuts off, while a dead time that
+       scales with gate delay is about 70 ps before N1 starts (-0.66 V
+       measured). The reverse-to-freewheel hand-over lifts t2 0.5 V above
+       VDD_TX in about 27 ps.
+     - serious
+     - Open. Each hand-over must be a window, the incoming switch at its
+       threshold 0 to 20 ps after the outgoing one cuts off. A transmitter
+       with split final stages overlapped P1 and N1 by about 150 ps instead
+       (design failures, section 1.33).
+     - bridge_lowest and bridge_highest of the counter bench at every
+       corner, listed as not met.
+   * - 28
+     - Code steps of 20 % above a nominal code 01 leave gaps in the band of
+       widths that leaves 0 to 10 % of the peak, and two steps upward
+       cannot span the timer's spread against T_zc.
+     - serious
+     - Open. Code 00 is to become the nominal code with steps of about
+       8.5 % of T_B(00); the present transmitter still takes code 01.
+     - make counter-codes and the calibration bench, once built.
+   * - 29
+     - 10 % of the peak across a low-side switch is 17 to 31 mV against a
+       comparator offset near 13 mV (sigma), a strobe apart from the P
+       gate skews by tens of ps, and the node keeps reversing the current
+       for about R_fw times its capacitance after the switch opens.
+     - serious
+     - Open. The comparator is to read the freewheel node about 0.2 ns
+       after the reverse PMOS cuts off, strobed from that gate's own
+       threshold crossing.
+     - residual_offset_mismatch and residual_select, listed.
+   * - 30
+     - After an edge of the same sense N1 and the freewheel switch are
+       still on, so a refresh drive phase that first turns N1 off loses
+       about 0.1 ns of T_A: 206 mA against 242 mA.
+     - serious
+     - Open. A refresh is to set the bridge to the idle state that an IN
+       edge of that sense finds, then fire an ordinary edge event (tried
+       in the transmitter of design failures, section 1.33, not taken).
+     - the refresh rows, listed as not met.
+   * - 31
+     - The long runs took 450 to 577 s against the benches' 10-minute
+       time-out, so other runs on the machine pushed prbs7 at slow_cold
+       past it.
+     - major
+     - Each bench's time-out is about three times its longest run on a
+       quiet machine.
+     - .ci/run on a clean clone, with its CPU time recorded in the README.

@@ -496,3 +496,66 @@ after such a reset left OUT high. Reset now sets busy, which stays high
 until the calibration that follows has ended, and the calibration bench
 has a case that resets the logic while its first pulse settles, which
 fails on the earlier logic.
+
+1.33 Level-steered transmitter with a late low side
+---------------------------------------------------
+
+The transmitter's phases were rebuilt from three levels, x (IN through a
+buffer with a hysteresis keeper), q (x after the drive time T_A) and r (q
+after the reverse time T_B), so that every bridge gate is set by levels and
+each phase boundary is the edge of one of them. P1 on is q_n and z, P2 on
+is q and y, with z = (x + r) and y = (x_n + r_n), N1 follows q, N2 follows
+q_n and each freewheel switch is the complement of z or y. Each level
+reaches a two-input final stage at its bridge gate through the same three
+stages, and the last predriver stage is split into a net that drives only
+PMOS and one that drives only NMOS. The reverse timer is a pair of rppd and
+cap_cmim timers set and reset by q, with an SR latch for r, tapped from the
+T_A chain so that T_B at the gates is the RC's share and one stage. A
+refresh transition lowers the drive enable for a window and runs the T_A
+chain on x_n meanwhile, so q and r settle at the idle state that an IN edge
+of IN's sense finds before the window ends as an ordinary edge. These cells
+were kept on a working branch (tx-levels, commits acfb5c8 and bba9d4e) and
+were not taken.
+
+All figures below come from the counter bench with the schematic
+transmitter and the extracted receiver core. With the sizes of acfb5c8 the
+reverse reached the bridge at every corner, which the present transmitter
+does not do at slow, and the four corners gave 0 false and 0 missed edges,
+a slope ratio of 1.03 to 1.23, an opposite current of 11.1, 16.5, 11.6 and
+10.9 % at tt, slow, slow_cold and fast, a bridge node 0.67 V above VDD_TX
+at slow and a latency of 0.90, 1.21, 0.99 and 0.72 ns, but 1109 pJ per edge
+at tt and 1588 pJ at fast (these sizes were a step before the commit, which
+gave 1081 pJ at tt). A supply split by stage at tt put 450 pJ per edge in
+the final stages, about 250 of it crowbar current, because the split
+predrivers had been sized for speed until their skew no longer kept the
+outgoing device of a final stage off first. With the skew restored, on the
+working tree after that commit, the final stages took 234 pJ and the
+transmitter 799 pJ per edge.
+
+The drive-to-reverse hand-over was the next fault. At tt P1 and N1
+conducted together for about 150 ps with 560 to 670 mA from VDD_TX, so the
+reverse reached the coil only as its window ended and the current left over
+flowed into VDD_TX through P2's drain junction. P1 kept conducting with its
+gate node already above 2.9 V, where the device passes 1.3 uA in a DC
+sweep, because the kit's PSP models carry a gate sheet resistance (rshg of
+40 Ohm per square for sg13_hv_pmos and 20 for sg13_hv_nmos). A 4000 um PMOS
+in 40 fingers of 100 um has about 21 Ohm of gate resistance, about 150 ps
+with its 7 pF, and the 1200 um NMOS in 12 fingers about 31 Ohm. The present
+transmitter has the same fingers. With every device split into fingers of
+at most 10 um the level-steered transmitter's latency fell from 0.92 to
+0.79 ns at tt. The same split in the present transmitter, tried alone, gave
+a reverse that overshot the zero crossing at every corner (opposite current
+24 to 117 %, a bridge node at -0.82 to -2.0 V), so it was not taken there
+either.
+
+Once the gates were fast, the bridge nodes themselves set the hand-over:
+the coil current swings t1 from VDD_TX to ground in about 80 ps at tt after
+P1 cuts off, and N1 must reach its threshold near the end of that swing. An
+N1 gate turned on through a series PMOS whose gate is t1 (a zero-voltage
+sense) switched at the right moment but stopped ngspice with a time step
+too small at t1; N1 gates delayed by one and by three inverter stages
+turned N1 on during the overlap (opposite current 34 %, t1 at -0.64 V) and
+after the swing (t1 at -1.15 V, then a time step too small) respectively.
+This failure is open. The hand-over needs the N gate's turn-on tied to the
+bridge node's swing in a form that ngspice can integrate, and T_B must then
+be centred from the end of that swing.
