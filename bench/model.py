@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 from channel_runs import RunError, compile_model, edge_lines, simulate  # noqa: E402
-from measure.model_fit import COLUMNS, fit, parameter_file, peak_current  # noqa: E402
+from measure.model_fit import (COLUMNS, fit, largest_change, parameter_file, peak_current,  # noqa: E402
+                               read_parameter_file)
 from measure.waveform import MeasureError, read_table  # noqa: E402
 from stimulus.patterns import PATTERNS  # noqa: E402
 
@@ -73,6 +74,13 @@ def main():
     parameters = folder / f"{corner}.svh"
     parameters.write_text(parameter_file(values, corner))
 
+    # committed parameters, which the calibration bench reads, against this fit
+    committed = ROOT / "model" / "params" / f"{corner}.svh"
+    try:
+        worst, change = largest_change(values, read_parameter_file(committed.read_text()))
+    except (OSError, MeasureError) as error:
+        fail(f"{committed.relative_to(ROOT)}: {error}")
+
     # model on the delay pattern
     work = folder / "model_sim"
     edges = work / "edges.txt"
@@ -91,6 +99,8 @@ def main():
     print(f"delay_tpd_ns = {delay_tpd:.4f}")
     print(f"delay_pwd_ps = {delay_pwd:.2f}")
     print(f"tpd_error_pct = {100 * abs(model_tpd - delay_tpd) / delay_tpd:.2f}")
+    print(f"params_change_pct = {change:.2f}")
+    print(f"model: {worst} differs most from {committed.relative_to(ROOT)}", file=sys.stderr)
 
     # fitted parameters
     figures = [

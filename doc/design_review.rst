@@ -282,8 +282,10 @@ covers it.
        not compared in CI with the model bench's fresh fit, so a circuit
        change could leave them stale.
      - minor
-     - Open and listed. They equal the fit of the CI run of 2dfda01.
-     - none yet.
+     - Fixed. The model bench reads the committed file of its corner and
+       prints the largest change of a fitted parameter against its own
+       fit, which the project row model_params_current holds to 2 % at tt.
+     - the model bench at tt in CI.
    * - 27
      - At slow the coil carries 249 mA into about 4 pF at t1, which slews
        past -0.5 V about 56 ps after P1 cuts off, while a dead time that

@@ -21,6 +21,8 @@ NAMES = ["TX_T_LATENCY", "TX_T_A", "TX_T_B01", "TX_T_B_STEP", "TX_V_DRIVE", "TX_
          "TX_L_COIL", "COUPLING", "FE_GAIN", "FE_TAU_HP", "FE_TAU_LP", "FE_V_MID", "RX_V_T_H", "RX_V_T_L",
          "RX_T_D_H", "RX_T_D_L", "RX_W_B_H", "RX_W_B_L", "RX_T_OUT_H", "RX_T_OUT_L"]
 
+FIXED_NAMES = ("TX_T_B_STEP", "TX_L_COIL", "COUPLING")
+
 
 # ----------------------------------------------------------------------------
 # Waveform helpers
@@ -358,3 +360,37 @@ def parameter_file(values, corner):
     width = max(map(len, NAMES))
     lines += [f"localparam real {name.ljust(width)} = {values[name]:.6g};" for name in NAMES]
     return "\n".join(lines) + "\n"
+
+
+def read_parameter_file(text):
+    """Every parameter of a parameter file, by name."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("localparam real "):
+            continue
+        words = line[len("localparam real "):].rstrip(";").split("=")
+        try:
+            name, value = words[0].strip(), float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"line {number} is not a parameter: {line.strip()}") from None
+        if len(words) != 2 or not line.rstrip().endswith(";") or name in values:
+            raise MeasureError(f"line {number} is not a parameter: {line.strip()}")
+        values[name] = value
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return values
+
+
+def largest_change(fresh, committed):
+    """The fitted parameter that differs most between two fits, and its change in percent."""
+    worst, change = None, -1.0
+    for name in NAMES:
+        if name in FIXED_NAMES:
+            continue
+        if committed[name] == 0:
+            raise MeasureError(f"committed {name} is zero")
+        relative = 100 * abs(fresh[name] - committed[name]) / abs(committed[name])
+        if relative > change:
+            worst, change = name, relative
+    return worst, change

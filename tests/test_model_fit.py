@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from measure.model_fit import (COLUMNS, NAMES, coil_current, firing_delay, fit_frontend, fit_transmitter, frontend,
-                               isolated_edges, latch_delay, minimise, model_firing_delay, parameter_file, blanking_width,
-                               schmitt_threshold)
+from measure.model_fit import (COLUMNS, NAMES, blanking_width, coil_current, firing_delay, fit_frontend,
+                               fit_transmitter, frontend, isolated_edges, largest_change, latch_delay, minimise,
+                               model_firing_delay, parameter_file, read_parameter_file, schmitt_threshold)
 from measure.waveform import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -237,3 +237,32 @@ def test_parameter_file_without_a_value_fails():
     values = {name: 1.0 for name in NAMES if name != "RX_W_B_L"}
     with pytest.raises(MeasureError, match="RX_W_B_L"):
         parameter_file(values, "tt")
+
+
+def test_parameter_file_reads_back():
+    values = {name: 1.5e-10 * (number + 1) for number, name in enumerate(NAMES)}
+    back = read_parameter_file(parameter_file(values, "tt"))
+    assert back.keys() == values.keys()
+    assert all(abs(back[name] / values[name] - 1) < 1e-5 for name in NAMES)
+
+
+def test_garbled_parameter_file_fails():
+    text = parameter_file({name: 1.0 for name in NAMES}, "tt").replace("FE_GAIN      = 1;", "FE_GAIN      = one;")
+    with pytest.raises(MeasureError, match="line .* is not a parameter"):
+        read_parameter_file(text)
+
+
+def test_parameter_file_without_a_line_fails():
+    text = "\n".join(line for line in parameter_file({name: 1.0 for name in NAMES}, "tt").splitlines()
+                     if "RX_T_D_L" not in line)
+    with pytest.raises(MeasureError, match="RX_T_D_L"):
+        read_parameter_file(text)
+
+
+def test_largest_change_in_either_order():
+    committed = {name: 2.0 for name in NAMES}
+    fresh = dict(committed, FE_GAIN=2.1, RX_W_B_H=1.8, COUPLING=4.0)
+    assert largest_change(fresh, committed) == ("RX_W_B_H", pytest.approx(10.0))
+    assert largest_change(committed, fresh)[0] == "RX_W_B_H"
+    assert largest_change(committed, fresh)[1] == pytest.approx(100 * 0.2 / 1.8)
+    assert largest_change(committed, committed) == (NAMES[0], 0.0)
