@@ -641,8 +641,10 @@ The transmitter values are effective fits and not device values. At slow,
 where the reverse does not reach the bridge, the fit gives R_LOOP 0.15 Ohm
 and V_DRIVE 1.74 V, and at the other corners the fitted reverse runs past
 zero, as the transistors' current does. T_B_STEP is the plan's 30 ps, since
-the block runs are at code 01 alone. The committed parameter files are not
-compared in CI with the bench's fresh fit.
+the block runs are at code 01 alone. The bench also reads the committed
+parameter file of its corner, which the calibration bench uses, and prints
+the largest change of a fitted parameter against its own fit
+(params_change_pct). CI holds it to 2 % at tt.
 
 Because T_D is counted from the model's own E crossing, the model's delay
 agrees with the transistors' for an isolated edge whatever the lobe's size.
@@ -803,7 +805,8 @@ below.
      - offset, decision time, held and passed codes
    * - model
      - block runs, the model and the transistors on the delay pattern
-     - model tpd error, fitted parameters
+     - model tpd error, fitted parameters, their change against the
+       committed parameter file
    * - calib_bench, calib_reset, calib_flow
      - model transmitter at each corner and at a crossing before, between
        and after the codes; reset in Icarus; the stock flow
