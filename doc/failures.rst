@@ -514,7 +514,7 @@ T_A chain so that T_B at the gates is the RC's share and one stage. A
 refresh transition lowers the drive enable for a window and runs the T_A
 chain on x_n meanwhile, so q and r settle at the idle state that an IN edge
 of IN's sense finds before the window ends as an ordinary edge. These cells
-were kept on a working branch (tx-levels, commits acfb5c8 and bba9d4e) and
+were kept on a working branch (tx-levels, commits acfb5c8 to 77a8aa1) and
 were not taken.
 
 All figures below come from the counter bench with the schematic
@@ -555,7 +555,14 @@ N1 gate turned on through a series PMOS whose gate is t1 (a zero-voltage
 sense) switched at the right moment but stopped ngspice with a time step
 too small at t1; N1 gates delayed by one and by three inverter stages
 turned N1 on during the overlap (opposite current 34 %, t1 at -0.64 V) and
-after the swing (t1 at -1.15 V, then a time step too small) respectively.
-This failure is open. The hand-over needs the N gate's turn-on tied to the
-bridge node's swing in a form that ngspice can integrate, and T_B must then
-be centred from the end of that swing.
+after the swing (t1 at -1.15 V, then a time step too small) respectively. A
+low side turned on through a series PMOS driven by an inverter on its own
+leg's P gate, with its turn-off made stronger, ran without that stop and
+held t1 at -0.23 V on the first edge at tt, but the reverse window then
+ended while P2's gate was still rising, the current passed zero by 26 to 31
+%, and the transmitter took 1002 to 1060 pJ per edge, which at one edge a
+microsecond would take the supply row past 0.4 mA (commit 77a8aa1 and the
+working tree after it). This failure is open. The hand-over needs the N
+gate's turn-on tied to the bridge node's swing in a form that ngspice can
+integrate, T_B must be centred from the end of that swing, and the final
+stages and predrivers need about half the charge that these sizes take.
