@@ -561,8 +561,8 @@ leg's P gate, with its turn-off made stronger, ran without that stop and
 held t1 at -0.23 V on the first edge at tt, but the reverse window then
 ended while P2's gate was still rising, the current passed zero by 26 to 31
 %, and the transmitter took 1002 to 1060 pJ per edge, which at one edge a
-microsecond would take the supply row past 0.4 mA (commit 77a8aa1 and the
-working tree after it). This failure is open. The hand-over needs the N
+microsecond would take the supply row past 0.4 mA (working tree after
+commit 77a8aa1). This failure is open. The hand-over needs the N
 gate's turn-on tied to the bridge node's swing in a form that ngspice can
 integrate, T_B must be centred from the end of that swing, and the final
 stages and predrivers need about half the charge that these sizes take.
