@@ -2,14 +2,33 @@
 * tx_residual_sense.sp    Sign of the coil current after the reverse
 * ----------------------------------------------------------------------------
 
-.subckt tx_residual_sense sense rev residual vdd_core vdd_tx gnd_tx
+.subckt tx_residual_sense t1 t2 gp1 gp2 level residual vdd_core vdd_tx gnd_tx
+
+* ----------------------------------------------------------------------------
+* Leg select
+* ----------------------------------------------------------------------------
+
+XMnP    level_n  level    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMnN    level_n  level    gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+
+* rev = not gp2 with level high, not gp1 with level low
+* The pull-up outweighs the pull-down several times over, so rev falls only
+* once the selected gate nears VDD_TX - |Vtp|, where the reverse PMOS cuts off.
+XMdP1   d_2      level_n  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XMdP2   rev      gp2      d_2      vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XMdP3   d_1      level    vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XMdP4   rev      gp1      d_1      vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
+XMdN1   rev      gp2      r_1      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMdN2   rev      level_n  r_1      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMdN3   r_1      gp1      gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMdN4   r_1      level    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Strobe
 * ----------------------------------------------------------------------------
 * The latch evaluates from the end of rev for about 3 ns and is reset
-* otherwise. The window is closed again so that a later swing of the sensed
-* node can't upset the latch while it still drives the output latch.
+* otherwise. The window closes again so that a later swing of the bridge
+* node can't upset the latch while it still drives the held decision.
 
 XMvP    rev_n    rev      vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
 XMvN    rev_n    rev      gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
@@ -30,33 +49,45 @@ XMeN2   e_1      rev_n    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
-* PMOS input, so the pair conducts with both gates near gnd_tx. The side
-* whose gate is lower charges its node first, so out_s wins when the sensed
-* node is below gnd_tx.
+* One input pair per leg, and level selects its tail. PMOS inputs conduct
+* with both gates near gnd_tx. The side whose gate is lower charges its node
+* first, so the reference side, out_up, wins when the bridge node is above
+* gnd_tx.
 
-XMt     com      eval_n   vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
-XMis    x_s      sense    com      vdd_tx  sg13_hv_pmos w=16u   l=1u    ng=2   ; long for offset
-XMir    x_r      gnd_tx   com      vdd_tx  sg13_hv_pmos w=16u   l=1u    ng=2
-XMls    out_s    out_r    x_s      vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
-XMlr    out_r    out_s    x_r      vdd_tx  sg13_hv_pmos w=4u    l=0.4u  ng=1
-XMks    out_s    out_r    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMkr    out_r    out_s    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMt     tail     eval_n   vdd_tx   vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+XMt1    tail_1   level    tail     vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+XMt2    tail_2   level_n  tail     vdd_tx  sg13_hv_pmos w=10u   l=0.4u  ng=1
+
+* input pairs
+* Long and wide, so that each pair's threshold mismatch is about 1 mV.
+XMi1d   x_down   t1       tail_1   vdd_tx  sg13_hv_pmos w=20u   l=1u    ng=2
+XMi1u   x_up     gnd_tx   tail_1   vdd_tx  sg13_hv_pmos w=20u   l=1u    ng=2
+XMi2d   x_down   t2       tail_2   vdd_tx  sg13_hv_pmos w=20u   l=1u    ng=2
+XMi2u   x_up     gnd_tx   tail_2   vdd_tx  sg13_hv_pmos w=20u   l=1u    ng=2
+
+* regeneration
+* Larger than minimum: the 2u by 0.45u NMOS pair set most of the former
+* 13 mV offset sigma.
+XMlu    out_up   out_down x_up     vdd_tx  sg13_hv_pmos w=6u    l=0.6u  ng=1
+XMld    out_down out_up   x_down   vdd_tx  sg13_hv_pmos w=6u    l=0.6u  ng=1
+XMku    out_up   out_down gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.6u  ng=1
+XMkd    out_down out_up   gnd_tx   gnd_tx  sg13_hv_nmos w=6u    l=0.6u  ng=1
 
 * reset
-XMrs    x_s      eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMrr    x_r      eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMqs    out_s    eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
-XMqr    out_r    eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMru    x_up     eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMrd    x_down   eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMqu    out_up   eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMqd    out_down eval_n   gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Decision
 * ----------------------------------------------------------------------------
 
 * latch outputs buffered, so that the held decision can't load one side
-XMsP    set_n    out_s    vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
-XMsN    set_n    out_s    gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMcP    clear_n  out_r    vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
-XMcN    clear_n  out_r    gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
+XMsP    set_n    out_up   vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
+XMsN    set_n    out_up   gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
+XMcP    clear_n  out_down vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
+XMcN    clear_n  out_down gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 * held = not (set_n and held_n), held_n = not (clear_n and held)
 XMaP1   held     set_n    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
