@@ -6,128 +6,172 @@ residual_sense bench: offset and decision time of the residual comparator
 .include ../cells/tx_residual_sense.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param start = 50m
-.param step = 0
+.param leg   = 0
+.param start = -0.1
+.param step  = 0.01
 
-* A near-balanced latch can stall the simulator at the sensed node
-* ('timestep too small') after a reset between runs. Every node gets 1 GOhm
-* to ground, far above every impedance here, which clears the stall at the
-* four corners but not in every mismatch sample.
+* A near-balanced latch can stall the simulator ('timestep too small') after
+* a reset between runs. Every node gets 1 GOhm to ground, far above every
+* impedance here.
 .option rshunt=1e9
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies and leg
 * ----------------------------------------------------------------------------
+* leg 0 is a falling edge's case (level low, t1 and gp1), leg 1 a rising
+* edge's (level high, t2 and gp2).
 
 Vground     gnd_tx   0        0
-Vtx_supply  vdd_tx   gnd_tx   PWL(0 0 10n {vdd_tx})
-Vcore       vdd_core gnd_tx   PWL(0 0 10n {vdd})
+Vtx_supply  vdd_tx   gnd_tx   PWL(0 0 5n {vdd_tx})
+Vcore       vdd_core gnd_tx   PWL(0 0 5n {vdd})
+Vlevel      level    gnd_tx   PWL(0 0 5n {leg*vdd_tx})
 
 * ----------------------------------------------------------------------------
-* Sensed node and strobes
+* Bridge nodes
 * ----------------------------------------------------------------------------
-* The first strobe at 30 ns sets the decision from a large input of the
-* opposite sign, the second at 50 ns decides the step. The low-side switch
-* is about 1.5 Ohm, and the node carries about 3 pF of switch drains.
+* Each node is the freewheel current times the 12 Ohm freewheel path,
+* behind that path, with the bridge drains on the node. The other leg
+* carries the opposite input, so that a leak of the select would show as
+* offset. The first strobe sets the decision from a large input of the
+* opposite sign, the second decides the step.
 
-Vsource     source   gnd_tx   PWL(0 {start} 40n {start} 40.1n {step})
-Rswitch     source   sense    1.5
-Cbridge     sense    gnd_tx   3p
+Vsource1    source_1 gnd_tx   PWL(0 {(1-2*leg)*start} 20n {(1-2*leg)*start} 20.1n {(1-2*leg)*step})
+Rpath1      source_1 t1       12
+Cbridge1    t1       gnd_tx   5p
+Vsource2    source_2 gnd_tx   PWL(0 {(2*leg-1)*start} 20n {(2*leg-1)*start} 20.1n {(2*leg-1)*step})
+Rpath2      source_2 t2       12
+Cbridge2    t2       gnd_tx   5p
 
-Vrev        rev_source gnd_tx PWL(0 0 29.5n 0 29.6n {vdd_tx} 30n {vdd_tx} 30.1n 0
-+                                 49.5n 0 49.6n {vdd_tx} 50n {vdd_tx} 50.1n 0)
-Rrev        rev_source rev    500
+* ----------------------------------------------------------------------------
+* Bridge gates
+* ----------------------------------------------------------------------------
+* The drive PMOS's gate dips for 0.5 ns, then the reverse PMOS's for 0.3 ns,
+* with 60 ps edges. gp1 reverses after a falling edge (leg 0), gp2 after a
+* rising one.
+
+.param drive_1   = {(1-leg)*vdd_tx}
+.param reverse_1 = {leg*vdd_tx}
+.param drive_2   = {leg*vdd_tx}
+.param reverse_2 = {(1-leg)*vdd_tx}
+
+Vgate1      gate_1   gnd_tx   PWL(0 0 5n {vdd_tx}
++                                 13.40n {vdd_tx}  13.46n {drive_1}   13.90n {drive_1}   13.96n {reverse_1}
++                                 14.20n {reverse_1} 14.26n {vdd_tx}
++                                 25.40n {vdd_tx}  25.46n {drive_1}   25.90n {drive_1}   25.96n {reverse_1}
++                                 26.20n {reverse_1} 26.26n {vdd_tx})
+Rgate1      gate_1   gp1      50
+Vgate2      gate_2   gnd_tx   PWL(0 0 5n {vdd_tx}
++                                 13.40n {vdd_tx}  13.46n {drive_2}   13.90n {drive_2}   13.96n {reverse_2}
++                                 14.20n {reverse_2} 14.26n {vdd_tx}
++                                 25.40n {vdd_tx}  25.46n {drive_2}   25.90n {drive_2}   25.96n {reverse_2}
++                                 26.20n {reverse_2} 26.26n {vdd_tx})
+Rgate2      gate_2   gp2      50
 
 * ----------------------------------------------------------------------------
 * Comparator and the logic input it drives
 * ----------------------------------------------------------------------------
 
-Xsense      sense rev residual vdd_core vdd_tx gnd_tx   tx_residual_sense
-Xlogic      logic_in residual vdd_core gnd_tx           sg13g2_buf_1
+Xsense      t1 t2 gp1 gp2 level residual vdd_core vdd_tx gnd_tx   tx_residual_sense
+Xlogic      logic_in residual vdd_core gnd_tx                     sg13g2_buf_1
 
 .control
-save v(residual) v(rev) v(vdd_core) v(vdd_tx)
+save v(residual) v(gp1) v(gp2) v(vdd_core) v(vdd_tx) v(xsense.eval_n) i(vtx_supply)
 
 * ----------------------------------------------------------------------------
 * Threshold search
 * ----------------------------------------------------------------------------
-* Bisection of the step at which the decision changes, once from each
-* earlier decision. residual = 1 means the step is below the threshold.
+* Bisection of the step at which the decision changes, for each leg from
+* each earlier decision. residual = 1 means the step is above the threshold.
 * Every result is copied into a variable and the loop state kept in the
 * const plot, because each tran makes a new current plot. The bounds are
 * off centre so that no step is exactly zero, where the balanced latch
 * stalls the simulator.
 
 setplot const
-let thresholds = vector(2)
+let thresholds = vector(4)
 let starts = vector(2)
-let starts[0] = 0.1
-let starts[1] = -0.1
+let starts[0] = -0.1
+let starts[1] = 0.1
 let search = 0
-while search < 2
-  let low = -0.0403
-  let high = 0.0397
-  let round = 0
-  let from = starts[search]
+while search < 4
+  let side = floor(search / 2)
+  let from = starts[search - 2 * side]
+  alterparam leg = $&side
   alterparam start = $&from
-  while round < 9
+  let low = -0.1203
+  let high = 0.1197
+  let round = 0
+  while round < 10
     let middle = (low + high) / 2
     alterparam step = $&middle
     reset
-    tran 20p 58n 0 0.1n
-    meas tran decided find v(residual) at=58n
-    meas tran core find v(vdd_core) at=58n
+    tran 20p 31n 0 0.1n
+    meas tran decided find v(residual) at=31n
+    meas tran core find v(vdd_core) at=31n
     let above = decided - core / 2
     set above = "$&above"
     setplot const
     if $above > 0
-      let low = middle
-    else
       let high = middle
+    else
+      let low = middle
     end
     let round = round + 1
   end
   let thresholds[search] = (low + high) / 2
   let search = search + 1
 end
-let threshold_from_low_mv = 1e3 * thresholds[0]
-let threshold_from_high_mv = 1e3 * thresholds[1]
-let offset_mv = 1e3 * max(abs(thresholds[0]), abs(thresholds[1]))
-print threshold_from_low_mv threshold_from_high_mv offset_mv
+let threshold_t1_from_low_mv = 1e3 * thresholds[0]
+let threshold_t1_from_high_mv = 1e3 * thresholds[1]
+let threshold_t2_from_low_mv = 1e3 * thresholds[2]
+let threshold_t2_from_high_mv = 1e3 * thresholds[3]
+let offset_mv = 1e3 * vecmax(abs(thresholds))
+print threshold_t1_from_low_mv threshold_t1_from_high_mv
+print threshold_t2_from_low_mv threshold_t2_from_high_mv offset_mv
 
 * ----------------------------------------------------------------------------
 * Decision time
 * ----------------------------------------------------------------------------
-* End of the strobe at half VDD_TX to the output at half VDD_CORE, for a
-* step 5 mV beyond each threshold, from the opposite decision.
+* The reverse gate's rise at half VDD_TX to the output at half VDD_CORE, for
+* a step 5 mV beyond each threshold, from the opposite decision. The strobe
+* delay runs to the latch's tail gate at half VDD_TX.
 
-let steps = vector(2)
-let steps[0] = thresholds[0] - 0.005
-let steps[1] = thresholds[1] + 0.005
-let froms = vector(2)
-let froms[0] = 0.1
-let froms[1] = -0.1
-let times = vector(2)
+let times = vector(4)
+let strobes = vector(4)
+let idles = vector(4)
 let case = 0
-while case < 2
-  let size = steps[case]
-  let from = froms[case]
+while case < 4
+  let side = floor(case / 2)
+  let from = starts[case - 2 * side]
+  let size = thresholds[case] - 0.05 * from
+  alterparam leg = $&side
   alterparam start = $&from
   alterparam step = $&size
   reset
-  tran 20p 58n 0 0.1n
-  let level_rev = v(rev) - v(vdd_tx) / 2
+  tran 20p 31n 0 0.1n
+  let level_gate = (1 - side) * v(gp1) + side * v(gp2) - v(vdd_tx) / 2
+  let level_eval = v(xsense.eval_n) - v(vdd_tx) / 2
   let level_out = v(residual) - v(vdd_core) / 2
-  meas tran strobe when level_rev=0 fall=1 from=49n
-  meas tran answer when level_out=0 cross=1 from=49n
-  let took = answer - strobe
+  meas tran reverse_end when level_gate=0 rise=1 from=26n
+  meas tran strobe when level_eval=0 fall=1 from=26n
+  meas tran answer when level_out=0 cross=1 from=26n
+  meas tran idle avg i(vtx_supply) from=10n to=13n
+  let took = answer - reverse_end
+  let delay = strobe - reverse_end
+  let drawn = -idle
   set took = "$&took"
+  set delay = "$&delay"
+  set drawn = "$&drawn"
   setplot const
   let times[case] = $took
+  let strobes[case] = $delay
+  let idles[case] = $drawn
   let case = case + 1
 end
-let decision_ns = 1e9 * max(times[0], times[1])
-print decision_ns
+let decision_ns = 1e9 * vecmax(times)
+let strobe_ns = 1e9 * vecmax(strobes)
+let idle_ua = 1e6 * vecmax(idles)
+print decision_ns strobe_ns idle_ua
 rusage time
 .endc
 
