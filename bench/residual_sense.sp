@@ -134,7 +134,9 @@ print threshold_t2_from_low_mv threshold_t2_from_high_mv offset_mv
 * ----------------------------------------------------------------------------
 * The reverse gate's rise at half VDD_TX to the output at half VDD_CORE, for
 * a step 5 mV beyond each threshold, from the opposite decision. The strobe
-* delay runs to the latch's tail gate at half VDD_TX.
+* delay runs to the latch's tail gate at half VDD_TX. The supply current
+* still decays for over 10 ns after a window, so the idle current, taken
+* 6 to 11 ns after it, reads somewhat high.
 
 let times = vector(4)
 let strobes = vector(4)
@@ -148,14 +150,14 @@ while case < 4
   alterparam start = $&from
   alterparam step = $&size
   reset
-  tran 20p 31n 0 0.1n
+  tran 20p 40n 0 0.1n
   let level_gate = (1 - side) * v(gp1) + side * v(gp2) - v(vdd_tx) / 2
   let level_eval = v(xsense.eval_n) - v(vdd_tx) / 2
   let level_out = v(residual) - v(vdd_core) / 2
   meas tran reverse_end when level_gate=0 rise=1 from=26n
   meas tran strobe when level_eval=0 fall=1 from=26n
   meas tran answer when level_out=0 cross=1 from=26n
-  meas tran idle avg i(vtx_supply) from=10n to=13n
+  meas tran idle avg i(vtx_supply) from=35n to=40n
   let took = answer - reverse_end
   let delay = strobe - reverse_end
   let drawn = -idle

@@ -12,8 +12,8 @@ XMnP    level_n  level    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
 XMnN    level_n  level    gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
 
 * rev = not gp2 with level high, not gp1 with level low
-* The pull-up outweighs the pull-down several times over, so rev falls only
-* once the selected gate nears VDD_TX - |Vtp|, where the reverse PMOS cuts off.
+* Wide pull-ups hold rev high until the selected gate is near VDD_TX, past
+* the point where the reverse PMOS cuts off.
 XMdP1   d_2      level_n  vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
 XMdP2   rev      gp2      d_2      vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
 XMdP3   d_1      level    vdd_tx   vdd_tx  sg13_hv_pmos w=8u    l=0.4u  ng=1
