@@ -136,7 +136,7 @@ print threshold_t2_from_low_mv threshold_t2_from_high_mv offset_mv
 * a step 5 mV beyond each threshold, from the opposite decision. The strobe
 * delay runs to the latch's tail gate at half VDD_TX. The supply current
 * still decays for over 10 ns after a window, so the idle current, taken
-* 6 to 11 ns after it, reads somewhat high.
+* 5 to 10 ns after it, reads somewhat high.
 
 let times = vector(4)
 let strobes = vector(4)
