@@ -566,3 +566,18 @@ commit 77a8aa1). This failure is open. The hand-over needs the N
 gate's turn-on tied to the bridge node's swing in a form that ngspice can
 integrate, T_B must be centred from the end of that swing, and the final
 stages and predrivers need about half the charge that these sizes take.
+
+1.34 Residual latch that decided only as its window closed
+-----------------------------------------------------------
+
+The residual comparator was rebuilt to read the freewheel node of the leg
+that IN's level selects, with one input pair a leg and 16 um by 2 um inputs
+for matching. Its first version, with 4 um by 1 um regenerating devices,
+regenerated so slowly near the threshold that it resolved only as the
+3 ns evaluation window closed: the decision took 3.6 ns at tt, and a band
+of 2 to 5 mV either side of the threshold kept the previous decision,
+which read as hysteresis in the offset (residual bench, schematic).
+Shorter and wider regenerating devices (6 um by 0.6 um) with 20 um by 1 um
+input pairs, for the same matching area, brought the offset to 0.9 mV and
+the decision to 2.0 ns at tt, and the worst of 10 mismatch samples to
+14.2 mV.
