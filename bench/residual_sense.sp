@@ -85,7 +85,8 @@ save v(residual) v(gp1) v(gp2) v(vdd_core) v(vdd_tx) v(xsense.eval_n) i(vtx_supp
 * Every result is copied into a variable and the loop state kept in the
 * const plot, because each tran makes a new current plot. The bounds are
 * off centre so that no step is exactly zero, where the balanced latch
-* stalls the simulator.
+* stalls the simulator, and wider than the mismatch row's limit. Eight
+* rounds resolve 0.94 mV.
 
 setplot const
 let thresholds = vector(4)
@@ -101,7 +102,7 @@ while search < 4
   let low = -0.1203
   let high = 0.1197
   let round = 0
-  while round < 10
+  while round < 8
     let middle = (low + high) / 2
     alterparam step = $&middle
     reset
