@@ -260,15 +260,15 @@ falling edge. tx_code_shift holds the code at 01 while VDD_CORE is absent.
 tx_calibration runs once after reset from VDD_CORE on the 50 MHz CLK. It
 steps the code up from 01 and fires one refresh pulse at each code. Each
 pulse carries IN's present polarity, so OUT does not change. At the end of
-the pulse's reverse phase, tx_residual_sense compares the leg's low-side
-switch node with gnd_tx and latches the sign of the coil current that is
-left. The logic reads that decision through a two-stage synchroniser
-100 ns after the pulse. It keeps the largest code whose residual is still
-in the drive direction, sets error and keeps 01 when code 01 already
-reverses the current, and fires one closing pulse at the kept code. The
-whole sequence takes at most 26 CLK cycles (520 ns) after reset is
-released, or 14 cycles (280 ns) when it ends in the error. done then stays
-high until the next reset.
+the pulse's reverse phase, tx_residual_sense compares the freewheel node of
+the leg that carries the current with gnd_tx and latches the sign of the
+coil current that is left. The logic reads that decision through a two-
+stage synchroniser 100 ns after the pulse. It keeps the largest code whose
+residual is still in the drive direction, sets error and keeps 01 when code
+01 already reverses the current, and fires one closing pulse at the kept
+code. The whole sequence takes at most 26 CLK cycles (520 ns) after reset
+is released, or 14 cycles (280 ns) when it ends in the error. done then
+stays high until the next reset.
 
 The diagram below gives a calibration that keeps code 10, because code 11
 reverses the current.
@@ -300,14 +300,23 @@ holds IN this way (section 8).
 4.3 Sense and code blocks
 -------------------------
 
-tx_residual_sense is a strobed latch with a PMOS input pair, because the
-sensed node sits near and below gnd_tx. The end of the leg's reverse pulse
-opens an evaluation window of about 3 ns, and the decision is held on
-VDD_CORE levels until the next strobe. One instance serves each leg, t1
-with rev_p and t2 with rev_n, and the gate driver routes to the logic the
-instance of the leg that IN's present level uses (section 7.2), because
-the two are not yet combined in a cell. tx_code_shift holds code 01 while
-VDD_CORE is absent and passes the logic's code once VDD_CORE is up.
+tx_residual_sense is a strobed latch with one PMOS input pair for each
+leg, because the sensed node sits near and below gnd_tx. It reads the
+bridge node of the leg that carries the freewheel current, behind the
+freewheel rppd and switch (about 12 Ohm, so 10 % of the 0.24 A peak gives
+0.29 V): t2 when its level input is high, after a rising edge, and t1 when
+it is low. The level input selects the tail of that leg's pair, so no
+switch sits in the signal path. The strobe is taken from the leg's own
+reverse PMOS gate, once it has risen almost back to VDD_TX, and opens an
+evaluation window of about 3 ns. The decision is held on VDD_CORE levels
+until the next strobe, high while the current is still in the drive
+direction. The residual bench gives an offset of at most 1.7 mV over the
+corners and 3.2 to 17.3 mV over 10 mismatch samples, against the 58 mV
+that is a fifth of the sensed voltage at 10 % of the peak (schematic). The
+transmitter does not instantiate the comparator yet, so its level, gate
+and bridge inputs are not wired to a live bridge in any channel bench
+(listed). tx_code_shift holds code 01 while VDD_CORE is absent and passes
+the logic's code once VDD_CORE is up.
 
 4.4 Logic implementation
 ------------------------
