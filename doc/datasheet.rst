@@ -262,13 +262,13 @@ steps the code up from 01 and fires one refresh pulse at each code. Each
 pulse carries IN's present polarity, so OUT does not change. At the end of
 the pulse's reverse phase, tx_residual_sense compares the freewheel node of
 the leg that carries the current with gnd_tx and latches the sign of the
-coil current that is left. The logic reads that decision through a two-
-stage synchroniser 100 ns after the pulse. It keeps the largest code whose
-residual is still in the drive direction, sets error and keeps 01 when code
-01 already reverses the current, and fires one closing pulse at the kept
-code. The whole sequence takes at most 26 CLK cycles (520 ns) after reset
-is released, or 14 cycles (280 ns) when it ends in the error. done then
-stays high until the next reset.
+coil current that is left. The logic reads that decision through a
+two-stage synchroniser 100 ns after the pulse. It keeps the largest code
+whose residual is still in the drive direction, sets error and keeps 01
+when code 01 already reverses the current, and fires one closing pulse at
+the kept code. The whole sequence takes at most 26 CLK cycles (520 ns)
+after reset is released, or 14 cycles (280 ns) when it ends in the error.
+done then stays high until the next reset.
 
 The diagram below gives a calibration that keeps code 10, because code 11
 reverses the current.
