@@ -10,6 +10,14 @@
 .include coil_pair.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* solver
+* trtol at twice the default widens only the truncation-error bound: the
+* delay deck of 9d59654 at slow_cold took 23 % fewer time points and tpd
+* grew by 1.6 ps. It is set here and not in the configuration, where the
+* residual comparator's bisection lost its answer at tt, and with a 5 ns
+* largest step as well cmti at fast stopped with a time step too small.
+.option trtol=14
+
 .subckt channel in code1 code0 out vdd_tx gnd_tx vdd gnd
 
 * transmitter
