@@ -31,13 +31,28 @@ prbs7: stimuli layout
 signoff: stimuli layout
 	signoff run $(CONFIG)
 
-# counter bench at delay codes 00 and 11, slow and fast corners (outside CI)
+# counter bench at every delay code, at the locked corners and with the
+# passives crossed against the transistors (outside CI)
+CODES        := 00 01 10 11
+CODE_CORNERS := tt,slow,slow_cold,fast
+CODE_CROSSED := fast_wcs,slow_bcs
+
+COUNTER_RUNS  := build/signoff/altispan.sim.counter/spec/counter
+CROSSED_RUNS  := build/signoff/altispan_crossed.sim.counter/spec/counter
+CODE_FIGURES  := '^(residual_pct|opposite_pct|bridge_low|bridge_above|false_edges|slope_ratio) '
+
 counter-codes: stimuli layout
 	mkdir -p build/records
-	signoff sim $(CONFIG) counter --corner slow,fast --at code1=0 --at code0=0 \
-		| tee build/records/counter_code00.txt
-	signoff sim $(CONFIG) counter --corner slow,fast --at code1=1 --at code0=1 \
-		| tee build/records/counter_code11.txt
+	for code in $(CODES); do \
+		at="--at code1=$${code%?} --at code0=$${code#?}"; \
+		record=build/records/counter_code$$code.txt; \
+		signoff sim $(CONFIG) counter --corner $(CODE_CORNERS) --samples 0 -j 4 $$at > $$record; \
+		signoff sim $(CROSSED) counter --corner $(CODE_CROSSED) --samples 0 -j 2 $$at >> $$record; \
+		for run in $(COUNTER_RUNS)/* $(CROSSED_RUNS)/*; do \
+			echo "== $$(basename $$run)"; grep -hE $(CODE_FIGURES) $$run/run.log $$run/post.log; \
+		done >> $$record; \
+		cat $$record; \
+	done
 
 # each block's shortest bench at the crossed corners (outside CI)
 CROSSED         := signoff/crossed/altispan_crossed.toml

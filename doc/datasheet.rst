@@ -848,6 +848,185 @@ The picture is made by ``layout/snapshot.py`` from the built GDS.
 10 Runs Outside CI
 ==================
 
+10.1 Delay codes
+---------------
+
+``make counter-codes`` runs the counter bench at each of the four delay
+codes at the four locked corners and with the passives crossed against the
+transistors (fast_wcs and slow_bcs of section 10.3). The table below gives the
+run on the schematic transmitter and the extracted receiver core at commit
+2e053a4. The current left is taken once the reverse PMOS's gate is back at
+90 % of VDD_TX (a negative share has already changed sign), and the
+opposite current is the largest current of the opposite sign after the
+pulse. No run gave a false edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Corner
+     - Current left
+     - Opposite current
+     - Slope ratio
+     - Lowest, highest bridge node
+   * - 00
+     - tt
+     - 100 % (no reverse)
+     - 0.7 %
+     - 0.69
+     - -0.27 V, VDD_TX - 0.21 V
+   * - 00
+     - slow
+     - 100 % (no reverse)
+     - 0.7 %
+     - 0.86
+     - -0.67 V, VDD_TX - 0.26 V
+   * - 00
+     - slow_cold
+     - 100 % (no reverse)
+     - 0.7 %
+     - 0.79
+     - -0.46 V, VDD_TX - 0.20 V
+   * - 00
+     - fast
+     - 100 % (no reverse)
+     - 0.8 %
+     - 0.47
+     - -0.16 V, VDD_TX - 0.18 V
+   * - 00
+     - fast_wcs
+     - 56 %
+     - 0.9 %
+     - 1.17
+     - -0.17 V, VDD_TX - 0.18 V
+   * - 00
+     - slow_bcs
+     - 100 % (no reverse)
+     - 0.6 %
+     - 0.85
+     - -0.67 V, VDD_TX - 0.26 V
+   * - 01
+     - tt
+     - 32 %
+     - 13.8 %
+     - 1.54
+     - -0.26 V, VDD_TX + 0.10 V
+   * - 01
+     - slow
+     - 100 % (no reverse)
+     - 0.7 %
+     - 1.07
+     - -0.66 V, VDD_TX - 0.26 V
+   * - 01
+     - slow_cold
+     - 10 %
+     - 21.8 %
+     - 1.66
+     - -0.41 V, VDD_TX + 0.15 V
+   * - 01
+     - fast
+     - 36 %
+     - 14.8 %
+     - 1.31
+     - -0.21 V, VDD_TX - 0.07 V
+   * - 01
+     - fast_wcs
+     - 3 %
+     - 43.6 %
+     - 1.33
+     - -0.66 V, VDD_TX + 0.03 V
+   * - 01
+     - slow_bcs
+     - 100 % (no reverse)
+     - 0.6 %
+     - 0.85
+     - -0.67 V, VDD_TX - 0.26 V
+   * - 10
+     - tt
+     - -12 %
+     - 42.6 %
+     - 1.56
+     - -0.74 V, VDD_TX + 0.09 V
+   * - 10
+     - slow
+     - -34 %
+     - 45.2 %
+     - 1.86
+     - -0.85 V, VDD_TX + 0.11 V
+   * - 10
+     - slow_cold
+     - -30 %
+     - 48.2 %
+     - 1.66
+     - -0.84 V, VDD_TX + 0.15 V
+   * - 10
+     - fast
+     - 3 %
+     - 42.6 %
+     - 1.34
+     - -0.60 V, VDD_TX + 0.03 V
+   * - 10
+     - fast_wcs
+     - -22 %
+     - 64.0 %
+     - 0.31
+     - -0.86 V, VDD_TX + 0.02 V
+   * - 10
+     - slow_bcs
+     - 100 % (no reverse)
+     - 0.6 %
+     - 1.02
+     - -0.68 V, VDD_TX - 0.26 V
+   * - 11
+     - tt
+     - -30 %
+     - 55.9 %
+     - 0.34
+     - -0.89 V, VDD_TX + 0.09 V
+   * - 11
+     - slow
+     - -51 %
+     - 59.4 %
+     - 0.44
+     - -1.00 V, VDD_TX + 0.11 V
+   * - 11
+     - slow_cold
+     - -48 %
+     - 60.9 %
+     - 0.40
+     - -0.99 V, VDD_TX + 0.15 V
+   * - 11
+     - fast
+     - -13 %
+     - 57.2 %
+     - 0.26
+     - -0.75 V, VDD_TX + 0.02 V
+   * - 11
+     - fast_wcs
+     - -33 %
+     - 75.0 %
+     - 0.33
+     - -0.96 V, VDD_TX + 0.02 V
+   * - 11
+     - slow_bcs
+     - -9 %
+     - 33.7 %
+     - 1.84
+     - -0.68 V, VDD_TX + 0.13 V
+
+No code meets the opposite-current row (10 %), the slope row and the
+bridge rows together at any corner. Code 00 gives no reverse at the bridge
+but at fast_wcs, so the fall is slower than the rise. Code 01 reverses the
+current by 14 to 44 % where its reverse reaches the bridge and gives none
+at slow and slow_bcs. Codes 10 and 11 reverse it by 34 to 75 %. The step
+from code 01 to code 10 moves the opposite current from 14 to 43 % at tt,
+far more than the band that the calibration needs (design failures,
+sections 1.24 and 1.33), so the calibration cannot find a valid code on
+this transmitter (calibration_outcome, listed).
+
+10.2 Earlier code runs
+----------------------
+
 The counter bench was run at delay codes 00 and 11 at the slow and fast
 corners by ``make counter-codes`` at commit b36ea01, on the schematic. The
 table below also gives code 01 from the CI run of the same commit. The
@@ -946,7 +1125,7 @@ plan's 30 ps (design failures, sections 1.22 and 1.24).
      - 0.26 (fails)
      - -0.75 V
 
-10.1 Crossed corners
+10.3 Crossed corners
 --------------------
 
 Each block's shortest bench was run by ``make crossed`` at commit a6f816a

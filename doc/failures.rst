@@ -338,7 +338,7 @@ section 1.27, with which blank_l_n reaches ST_H in time.
 ---------------------------------------------------------
 
 The crossed-corner runs of ``make crossed`` at commit 4299ae1 (datasheet,
-section 6.1) show the reverse window at code 01 failing both ways once the
+section 10.3) show the reverse window at code 01 failing both ways once the
 passives move against the transistors. With rppd and cap_cmim at bcs the RC
 window is too short to pass the P taper at fast_hot_low, slow_bcs and
 slow_cold_bcs, so no reverse reaches the bridge, the coil current only
@@ -581,3 +581,18 @@ Shorter and wider regenerating devices (6 um by 0.6 um) with 20 um by 1 um
 input pairs, for the same matching area, brought the offset to 0.9 mV and
 the decision to 2.0 ns at tt, and the worst of 10 mismatch samples to
 14.2 mV.
+
+1.35 Time step too small after a long quiet step
+-----------------------------------------------
+
+To cut the CPU time of the channel benches, ngspice's truncation-error
+tolerance was doubled (trtol 14) and the largest time step was raised from
+0.5 to 5 ns. Together they stopped cmti at fast at 112 ns with a time step
+of 6.25e-21 s on vdd_tx, as the receiver's power-on reset released after a
+long quiet step, while either change alone ran through. With trtol 14 in
+the configuration's own options the residual comparator's bisection at tt
+also lost its answer. The channel benches therefore keep the 0.5 ns step
+and take trtol 14 from the channel fixture, which the block benches do not
+include (runs on the working tree before commit 557fc6c; that commit's
+prbs7, cmti, delay and startup runs at the four corners gave the same
+errors and delays within 0.4 %).

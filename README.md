@@ -125,7 +125,7 @@ results are recorded in the datasheet.
 
 | Target | Runs |
 |---|---|
-| `make counter-codes` | the counter bench at delay codes 00 and 11 at slow and fast |
+| `make counter-codes` | the counter bench at the four delay codes at the four corners and at fast_wcs and slow_bcs |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/altispan_crossed.toml` |
 | `make model-params` | the model bench at the four corners, and the fitted parameter files into model/params |
 | `make model-prbs15` | PRBS15 at 500 Mb/s on the model with each corner's parameters |
