@@ -105,10 +105,14 @@ MODEL_RUNS    := build/signoff/altispan.sim.model/spec/model
 .PHONY: model-params model-prbs15 model-cm-sweep
 
 # parameter files fitted from block runs at each corner
+# The run's verdict is not the target's: model_params_current misses
+# whenever the committed files are stale, which is when this target is
+# needed. A corner whose fit failed leaves no file, and the copy fails.
 model-params: stimuli layout
 	mkdir -p build/records
-	signoff sim $(CONFIG) model --corner tt,slow,slow_cold,fast --samples 0 -j 1 \
-		> build/records/model_params.txt; status=$$?; cat build/records/model_params.txt; exit $$status
+	-signoff sim $(CONFIG) model --corner tt,slow,slow_cold,fast --samples 0 -j 1 \
+		> build/records/model_params.txt
+	cat build/records/model_params.txt
 	for corner in $(MODEL_CORNERS); do cp $(MODEL_RUNS)/$$corner/$$corner.svh model/params/ || exit 1; done
 
 # PRBS15 at 500 Mb/s on the model, each corner's parameters

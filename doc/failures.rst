@@ -583,7 +583,7 @@ the decision to 2.0 ns at tt, and the worst of 10 mismatch samples to
 14.2 mV.
 
 1.35 Time step too small after a long quiet step
------------------------------------------------
+------------------------------------------------
 
 To cut the CPU time of the channel benches, ngspice's truncation-error
 tolerance was doubled (trtol 14) and the largest time step was raised from

@@ -5,24 +5,24 @@
 // fast, do not edit. TX_T_B_STEP is the planned 30 ps, because a run at
 // code 01 alone does not show it. Seconds, volts, ohms, henries.
 
-localparam real TX_T_LATENCY = 6.51206e-10;
-localparam real TX_T_A       = 4.39969e-10;
-localparam real TX_T_B01     = 3.82038e-10;
+localparam real TX_T_LATENCY = 6.51568e-10;
+localparam real TX_T_A       = 4.41115e-10;
+localparam real TX_T_B01     = 3.82439e-10;
 localparam real TX_T_B_STEP  = 3e-11;
-localparam real TX_V_DRIVE   = 3.1695;
-localparam real TX_R_LOOP    = 3.98706;
-localparam real TX_R_FW      = 12.646;
+localparam real TX_V_DRIVE   = 3.16479;
+localparam real TX_R_LOOP    = 4.00699;
+localparam real TX_R_FW      = 12.6156;
 localparam real TX_L_COIL    = 5e-09;
 localparam real COUPLING     = 0.4;
-localparam real FE_GAIN      = 0.646844;
-localparam real FE_TAU_HP    = 1.66989e-09;
-localparam real FE_TAU_LP    = 8.71914e-11;
+localparam real FE_GAIN      = 0.647471;
+localparam real FE_TAU_HP    = 1.6563e-09;
+localparam real FE_TAU_LP    = 8.73897e-11;
 localparam real FE_V_MID     = 0.659909;
-localparam real RX_V_T_H     = 0.0972724;
-localparam real RX_V_T_L     = 0.0722209;
-localparam real RX_T_D_H     = 1.41081e-10;
-localparam real RX_T_D_L     = 1.52334e-10;
-localparam real RX_W_B_H     = 8.35561e-10;
-localparam real RX_W_B_L     = 8.15195e-10;
-localparam real RX_T_OUT_H   = 1.26107e-10;
-localparam real RX_T_OUT_L   = 1.31579e-10;
+localparam real RX_V_T_H     = 0.0972196;
+localparam real RX_V_T_L     = 0.072413;
+localparam real RX_T_D_H     = 1.42009e-10;
+localparam real RX_T_D_L     = 1.53302e-10;
+localparam real RX_W_B_H     = 8.36694e-10;
+localparam real RX_W_B_L     = 8.15761e-10;
+localparam real RX_T_OUT_H   = 1.27025e-10;
+localparam real RX_T_OUT_L   = 1.32631e-10;
