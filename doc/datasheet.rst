@@ -597,8 +597,8 @@ that of the transistor delay bench. CI runs it at tt, where the
 specification compares the two, and ``make model-params`` at all four
 corners writes the parameter files ``model/params/<corner>.svh``. The
 table below gives the fitted values of ``make model-params`` at commit
-cc27f0a, whose model and circuits the sign-off run above still has, and the
-agreement at tt in that run.
+d10b3c1, after the channel benches took trtol 14, whose files are the
+committed ones.
 
 .. list-table::
    :header-rows: 1
@@ -609,34 +609,34 @@ agreement at tt in that run.
      - slow_cold
      - fast
    * - Model tpd (transistors)
-     - 1.280 (1.281) ns
-     - 2.000 (2.004) ns
-     - 1.738 (1.747) ns
-     - 0.948 (0.947) ns
+     - 1.284 (1.284) ns
+     - 2.003 (2.008) ns
+     - 1.740 (1.749) ns
+     - 0.949 (0.949) ns
    * - Peak coil current
-     - 258 mA
+     - 257 mA
      - 272 mA
      - 247 mA
      - 235 mA
    * - Front-end gain, high-pass and low-pass time constants
-     - 0.65, 1.86 ns, 85 ps
-     - 0.65, 2.48 ns, 87 ps
-     - 0.66, 1.83 ns, 84 ps
-     - 0.65, 1.67 ns, 87 ps
+     - 0.65, 1.91 ns, 86 ps
+     - 0.65, 2.46 ns, 88 ps
+     - 0.66, 1.81 ns, 84 ps
+     - 0.65, 1.66 ns, 87 ps
    * - V_t of ST_H, ST_L
      - 102, 87 mV
      - 107, 91 mV
-     - 139, 125 mV
+     - 138, 124 mV
      - 97, 72 mV
    * - T_D of ST_H, ST_L
-     - 0.20, 0.23 ns
+     - 0.21, 0.24 ns
      - 0.44, 0.53 ns
      - 0.40, 0.47 ns
      - 0.14, 0.15 ns
    * - W_b of ST_H, ST_L
      - 1.02, 0.99 ns
      - 1.33, 1.28 ns
-     - 1.37, 1.34 ns
+     - 1.39, 1.35 ns
      - 0.84, 0.82 ns
    * - Latch delay, set and reset
      - 0.19, 0.20 ns
@@ -647,13 +647,16 @@ agreement at tt in that run.
 The firing delay is counted from the model's own E crossing, so that the
 model's threshold and delay together give the transistors' firing time.
 The transmitter values are effective fits and not device values. At slow,
-where the reverse does not reach the bridge, the fit gives R_LOOP 0.15 Ohm
+where the reverse does not reach the bridge, the fit gives R_LOOP 0.09 Ohm
 and V_DRIVE 1.74 V, and at the other corners the fitted reverse runs past
 zero, as the transistors' current does. T_B_STEP is the plan's 30 ps, since
 the block runs are at code 01 alone. The bench also reads the committed
 parameter file of its corner, which the calibration bench uses, and prints
 the largest change of a fitted parameter against its own fit
-(params_change_pct). CI holds it to 2 % at tt.
+(params_change_pct). CI holds it to 2 % at tt. The effective loop
+resistance is the most sensitive value: the solver tolerance of the
+channel benches moved it by 9.9 % at tt and by 37 % at slow, where it is
+near zero.
 
 Because T_D is counted from the model's own E crossing, the model's delay
 agrees with the transistors' for an isolated edge whatever the lobe's size.
