@@ -350,7 +350,7 @@ the reset of section 4.2.
 The characteristics below are taken at the four corners of section 8, with
 the receiver core simulated from the C-only extraction of its layout and
 the transmitter, rx_por and the calibration blocks from their schematics,
-in the sign-off run of commit 2dfda01 (``.ci/run`` on a clean clone). Minimum
+in the sign-off run of commit 224d044 (``.ci/run`` on a clean clone). Minimum
 and maximum are over the corners (fast, tt, slow, slow_cold), and the
 typical value is that of tt. A figure of a row that is not met is marked
 with its limit and stands in ``signoff/pending``.
@@ -366,9 +366,9 @@ with its limit and stands in ``signoff/pending``.
      - Unit
      - Limit, source
    * - Propagation delay, IN to OUT
-     - 0.947
-     - 1.281
-     - 2.004
+     - 0.949
+     - 1.284
+     - 2.008
      - ns
      - at most 3, extracted
    * - Pulse-width distortion
@@ -378,7 +378,7 @@ with its limit and stands in ``signoff/pending``.
      - ps
      - at most 300, extracted
    * - Pulse-width distortion, 20 mismatch samples at tt
-     - 20
+     - 21
      - -
      - 60
      - ps
@@ -414,15 +414,15 @@ with its limit and stands in ``signoff/pending``.
      - edges
      - 0, extracted
    * - Coil current rise over fall time
-     - 1.07
+     - 1.06
      - 1.54
-     - 1.66
+     - 1.65
      - 
      - at least 1, schematic
    * - Opposite coil current after a pulse, share of peak
-     - 0.7
-     - 13.8
-     - 21.8
+     - 0.6
+     - 13.6
+     - 21.6
      - %
      - at most 10, schematic (not met)
    * - Lowest E
@@ -446,7 +446,7 @@ with its limit and stands in ``signoff/pending``.
    * - Highest t1 or t2 above VDD_TX
      - -0.26
      - 0.10
-     - 0.15
+     - 0.16
      - V
      - at most 0.5, schematic
    * - IN at mid-swing to 20 mA of coil current, tt and slow corners
@@ -468,21 +468,21 @@ with its limit and stands in ``signoff/pending``.
      - mA
      - at most 0.4, extracted
    * - Energy per bit, PRBS7 at 100 Mb/s, tt only
-     - 462
-     - 462
-     - 462
+     - 461
+     - 461
+     - 461
      - pJ/bit
      - at most 150 (stretch, not met), extracted
    * - Errors, transmitter at the opposite process corner
      - 0
      - 0
-     - 9
+     - 11
      - errors
      - 0, extracted (not met at fast)
    * - Propagation delay, transmitter at the opposite process corner
-     - 1.376
-     - 1.376
-     - 1.805
+     - 1.379
+     - 1.379
+     - 1.809
      - ns
      - at most 3, extracted (not measured at fast)
    * - Errors through refresh transitions, IN static
@@ -498,15 +498,15 @@ with its limit and stands in ``signoff/pending``.
      - %
      - at least 90, schematic (not met)
    * - Residual comparator offset, no mismatch
-     - 0.07
-     - 0.53
-     - 2.10
+     - 0.77
+     - 0.77
+     - 1.71
      - mV
      - at most 10, schematic
    * - Residual comparator decision time
-     - 0.80
-     - 1.10
-     - 1.67
+     - 1.42
+     - 2.00
+     - 3.08
      - ns
      - at most 5, schematic
    * - Code level shifter delay
@@ -538,7 +538,7 @@ Two rows of the transmitter are not met. At slow its reverse pulse does not
 pass the P taper, so the coil current only freewheels and t1 falls to
 -0.66 V, and at the other corners the coil current passes zero after the
 reverse phase by up to 22 % of the peak (design failures, sections 1.17,
-1.22 and 1.24). The crossing bench loses 9 edges at fast, where the fast
+1.22, 1.24 and 1.33). The crossing bench loses 11 edges at fast, where the fast
 receiver's 0.78 ns blanking meets the slow transmitter's tail (section
 1.28). The margins of the receiver are thin at the slow corners: ST_H and
 ST_L fire 0.46 to 0.49 ns after E crosses V_mid +/- 0.1 V there, and the
@@ -551,8 +551,8 @@ and with IN high a refresh transition fires no drive pulse, because rf_b
 trails rf_n by one inverter on the XOR gate of q (design review, finding
 21, and design failures, section 1.29). The calibration must therefore not
 be run on this transmitter yet. Its comparator and code level shifters meet
-their own rows at every corner, but the comparator's offset with mismatch
-reaches 30 mV in 10 samples at tt, against 0.5 mV without it.
+their own rows at every corner, and the comparator's offset over 10
+mismatch samples at tt is 3.6 to 13.9 mV, against the 58 mV of its row.
 
 The figure below shows the coil current and E over one rising and one
 falling edge of the counter bench at tt, slow_cold and fast, from the same
@@ -823,6 +823,72 @@ below.
      - model transmitter at each corner and at a crossing before, between
        and after the codes; reset in Icarus; the stock flow
      - failures, unknown outputs, violations, slack
+
+The CI run of commit 224d044 (``.ci/run`` on a clean clone with an empty
+HOME, 8 cores, no other load) took 11 minutes 48 seconds and 86 CPU
+minutes, against the budget of 150. The table below gives the analysis time
+that ngspice printed for each bench, as the longest single run and the sum
+over the bench's runs, mismatch samples included. The residual bench prints
+only its last analysis, so its time is taken from a separate run of the
+bench at the four corners side by side (about 37 s a run). The channel
+benches take trtol 14 from the channel fixture (design failures, section
+1.35).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - cmti (50 and 130 kV/us)
+     - 8
+     - 195 s
+     - 1325 s
+   * - delay (4 corners, 20 samples at tt, 10 at slow_cold)
+     - 34
+     - 46 s
+     - 1305 s
+   * - prbs7
+     - 4
+     - 212 s
+     - 758 s
+   * - residual_sense (4 corners, 10 samples at tt)
+     - 14
+     - about 37 s
+     - about 520 s
+   * - energy
+     - 1
+     - 217 s
+     - 217 s
+   * - crossing
+     - 4
+     - 44 s
+     - 150 s
+   * - startup and startup_fired
+     - 5
+     - 74 s
+     - 218 s
+   * - refresh
+     - 4
+     - 24 s
+     - 95 s
+   * - counter
+     - 4
+     - 21 s
+     - 82 s
+   * - model (block runs and the transistor delay bench, tt)
+     - 1
+     - 80 s
+     - 80 s
+   * - supply
+     - 1
+     - 24 s
+     - 24 s
+   * - code_shift
+     - 4
+     - 3 s
+     - 12 s
 
 Three circuit faults, one layout fault and one logic fault are planted as
 patches in ``tests/faults`` and must each be caught: the reverse timer of
