@@ -596,3 +596,24 @@ and take trtol 14 from the channel fixture, which the block benches do not
 include (runs on the working tree before commit 557fc6c; that commit's
 prbs7, cmti, delay and startup runs at the four corners gave the same
 errors and delays within 0.4 %).
+
+1.36 A model fit that moved with a small load
+---------------------------------------------
+
+The residual comparator was instantiated in tx, on the bridge nodes and
+the P gates, with tx_edge's delayed level q, and the counter bench printed
+its decisions on the live bridge at code 01: none of four pulses left a
+positive decision at tt and slow_cold, where the current passes zero after
+the reverse, all four at fast, and none at slow, where the reverse PMOS's
+gate never dips and no strobe is taken (commit d977308). The load moved
+the transmitter's waveforms only slightly (bridge_lowest at slow from
+-0.66 to -0.53 V, 929 against 911 pJ per edge at tt), but ``make
+model-params`` then fitted slow_cold into another minimum, with a
+freewheel resistance of 434 Ohm, a front-end gain of 0.83 and a current
+error of 10.4 mA rms against 3 to 4 mA at the other corners, and the
+calibration bench kept code 10 there instead of the error. The effective
+loop resistance at tt moved by 8.7 % and at slow by 147 %. The comparator
+was taken out of tx again, so that the committed parameter files stay
+those of a well-conditioned fit. This failure is open: the transmitter
+part of the fit needs bounds or a start from the previous corner's values
+before the comparator is wired into tx.
