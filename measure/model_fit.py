@@ -187,10 +187,19 @@ def fit_transmitter(time, coil, edge_times, supply, step=STEP):
             total += sum((a - b) ** 2 for a, b in zip(model, trace))
         return total
 
-    scaled = [value * 1e9 if axis < 3 else value for axis, value in enumerate(start)]
+    # The tail after the reverse phase leaves shallow minima far from the
+    # circuit (a freewheel of hundreds of ohms), so the simplex starts from
+    # two reverse times and two freewheel resistances and the best fit wins.
     scaled_scales = [value * 1e9 if axis < 3 else value for axis, value in enumerate(scales)]
-    best, score = minimise(cost, scaled, scaled_scales)
-    best, score = minimise(cost, best, scaled_scales)
+    best, score = None, math.inf
+    for reverse in (0.2e-9, 0.4e-9):
+        for freewheel in (15.0, 45.0):
+            point = start[:2] + [reverse] + start[3:5] + [freewheel]
+            scaled = [value * 1e9 if axis < 3 else value for axis, value in enumerate(point)]
+            found, found_score = minimise(cost, scaled, scaled_scales)
+            found, found_score = minimise(cost, found, scaled_scales)
+            if found_score < score:
+                best, score = found, found_score
     values = [best[axis] * 1e-9 if axis < 3 else best[axis] for axis in range(6)]
     rms = math.sqrt(score / (2 * count))
     return dict(zip(PULSE_NAMES, values)), rms
