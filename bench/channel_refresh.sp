@@ -5,7 +5,9 @@
 .subckt channel_refresh in refresh code1 code0 out vdd_tx gnd_tx vdd gnd
 
 * transmitter
-Xtx     in refresh code1 code0 t1 t2 vdd_tx gnd_tx       tx
+Xtx     in refresh code1 code0 t1 t2 residual vdd_core vdd_tx gnd_tx tx
+Vcore   vdd_core gnd_tx PWL(0 0 10n {vdd})
+Xlogic  logic_in residual vdd_core gnd_tx                sg13g2_buf_1
 
 * coil pair
 Vsense  t1 t1_coil 0

@@ -22,7 +22,7 @@ Vcode0      code0 gnd_tx   PWL(0 0 10n {code0 * vdd_tx})
 Xchannel    in code1 code0 out vdd_tx gnd_tx vdd 0      channel
 
 .control
-save v(in) v(gnd_tx) v(vdd_tx) v(vdd) v(out) i(v.xchannel.vsense) i(vtx_supply) v(xchannel.xtx.xdriver.gp1) v(xchannel.xtx.xdriver.gp2) v(xchannel.xrx.xcore.e) v(xchannel.t1) v(xchannel.t2)
+save v(xchannel.residual) v(xchannel.vdd_core) v(in) v(gnd_tx) v(vdd_tx) v(vdd) v(out) i(v.xchannel.vsense) i(vtx_supply) v(xchannel.xtx.gp1) v(xchannel.xtx.gp2) v(xchannel.xrx.xcore.e) v(xchannel.t1) v(xchannel.t2)
 tran 1n 440n 0 0.5n
 let data_in = v(in) - v(gnd_tx)
 let data_out = v(out)
@@ -50,8 +50,8 @@ print bridge_above
 * largest current of the opposite sign before the next edge, and the delay
 * from IN at mid-swing to 20 mA of coil current
 let supply_tx = v(vdd_tx) - v(gnd_tx) + 1e-3
-let gate_p1 = v(xchannel.xtx.xdriver.gp1) / supply_tx
-let gate_p2 = v(xchannel.xtx.xdriver.gp2) / supply_tx
+let gate_p1 = v(xchannel.xtx.gp1) / supply_tx
+let gate_p2 = v(xchannel.xtx.gp2) / supply_tx
 let level_in = data_in / supply_tx
 let falling = -coil
 
@@ -116,6 +116,18 @@ let tx_latency_ns = 1e9 * max(delay_a, delay_b)
 print residual_pct
 print opposite_pct
 print tx_latency_ns
+
+* residual decisions of the comparator on the live bridge, 20 ns after
+* each edge, counted where they say the current was left in the drive
+* direction
+meas tran core_supply find v(xchannel.vdd_core) at=290n
+let core_half = core_supply / 2
+meas tran decision1 find v(xchannel.residual) at=320n
+meas tran decision2 find v(xchannel.residual) at=360n
+meas tran decision3 find v(xchannel.residual) at=400n
+meas tran decision4 find v(xchannel.residual) at=435n
+let residual_positive = (decision1 gt core_half) + (decision2 gt core_half) + (decision3 gt core_half) + (decision4 gt core_half)
+print residual_positive
 
 * transmitter energy from VDD_TX over the four edges
 let power_tx = -i(vtx_supply) * (v(vdd_tx) - v(gnd_tx))

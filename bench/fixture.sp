@@ -2,7 +2,8 @@
 * fixture.sp    Channel fixture above the leaf cells
 * ----------------------------------------------------------------------------
 * Transmitter with refresh low, the coil pair with a sense source for the
-* coil current, the receiver, and the output load.
+* coil current, the receiver, and the output load. The gate-driver chip's
+* core supply comes up with VDD_TX and takes the residual on a logic input.
 
 .include ../cells/tx.sp
 .include ../cells/rx_core.sp
@@ -21,7 +22,9 @@
 .subckt channel in code1 code0 out vdd_tx gnd_tx vdd gnd
 
 * transmitter
-Xtx     in gnd_tx code1 code0 t1 t2 vdd_tx gnd_tx        tx
+Xtx     in gnd_tx code1 code0 t1 t2 residual vdd_core vdd_tx gnd_tx tx
+Vcore   vdd_core gnd_tx PWL(0 0 10n {vdd})
+Xlogic  logic_in residual vdd_core gnd_tx                sg13g2_buf_1
 
 * coil pair
 Vsense  t1 t1_coil 0

@@ -2,7 +2,7 @@
 * tx_driver.sp    H-bridge with its phase logic and gate tapers
 * ----------------------------------------------------------------------------
 
-.subckt tx_driver drive_p drive_n rev_p rev_n hold t1 t2 vdd_tx gnd_tx
+.subckt tx_driver drive_p drive_n rev_p rev_n hold t1 t2 gp1 gp2 vdd_tx gnd_tx
 
 * ----------------------------------------------------------------------------
 * Phase logic

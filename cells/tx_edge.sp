@@ -2,7 +2,7 @@
 * tx_edge.sp      Drive pulses from IN and refresh
 * ----------------------------------------------------------------------------
 
-.subckt tx_edge in refresh drive_p drive_n vdd_tx gnd_tx
+.subckt tx_edge in refresh drive_p drive_n q vdd_tx gnd_tx
 
 * ----------------------------------------------------------------------------
 * Inputs

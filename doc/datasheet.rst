@@ -35,7 +35,7 @@ The block diagram below shows the channel.
     tx_calibration --refresh-------->     |                H-bridge       |    |            (74 Ohm, high-pass,   ST_H, ST_L
         |   busy, error  --code--> tx_code_shift --> tx_fall_delay -rev-> |    |             V_mid bias)            |
         |                                       tx_por --hold-->  freewheel --t2--+  coil_n=gnd                 fire_h_n, fire_l_n
-        +<--residual-- tx_residual_sense <-- t1, t2, end of reverse      coil pair                                  |
+        +<--residual-- tx_residual_sense (in tx) <-- t1, t2, P gates      coil pair                                  |
                                                                       (bench fixture)        rx_stretch x2 <--------+
                                                                                              blanking holds both Schmitts
                                                                                              rx_latch (set ST_H, reset ST_L) --> OUT
@@ -71,6 +71,15 @@ following ports.
      - t1, t2
      - output
      - H-bridge outputs to the transmitter coil
+   * - tx
+     - residual
+     - output
+     - decision of the residual comparator on VDD_CORE levels, to
+       tx_calibration
+   * - tx
+     - vdd_core
+     - supply
+     - gate-driver chip's core supply, for the residual output
    * - tx
      - vdd_tx, gnd_tx
      - supply
@@ -134,14 +143,18 @@ have the following ports. VDD_CORE (1.08 to 1.32 V) and VDD_TX share gnd_tx.
      - output
      - code 01 already reverses the current, calibration ended
    * - tx_residual_sense
-     - sense, rev
+     - t1, t2, gp1, gp2
      - input
-     - the leg's low-side switch node (t1 or t2) and the reverse pulse
-       (rev_p or rev_n) whose end strobes the comparator
+     - bridge nodes and the gates of their PMOS, inside tx
+   * - tx_residual_sense
+     - level
+     - input
+     - IN's delayed level from tx_edge, high selects t2 and gp2
    * - tx_residual_sense
      - residual
      - output
-     - decision on VDD_CORE levels, held until the next strobe
+     - decision on VDD_CORE levels, held until the next strobe, brought
+       out as tx's residual
    * - tx_residual_sense
      - vdd_core, vdd_tx, gnd_tx
      - supply
@@ -300,23 +313,24 @@ holds IN this way (section 8).
 4.3 Sense and code blocks
 -------------------------
 
-tx_residual_sense is a strobed latch with one PMOS input pair for each
-leg, because the sensed node sits near and below gnd_tx. It reads the
-bridge node of the leg that carries the freewheel current, behind the
-freewheel rppd and switch (about 12 Ohm, so 10 % of the 0.24 A peak gives
-0.29 V): t2 when its level input is high, after a rising edge, and t1 when
-it is low. The level input selects the tail of that leg's pair, so no
-switch sits in the signal path. The strobe is taken from the leg's own
-reverse PMOS gate, once it has risen almost back to VDD_TX, and opens an
-evaluation window of about 3 ns. The decision is held on VDD_CORE levels
-until the next strobe, high while the current is still in the drive
-direction. The residual bench gives an offset of at most 1.7 mV over the
-corners and 3.2 to 17.3 mV over 10 mismatch samples, against the 58 mV
-that is a fifth of the sensed voltage at 10 % of the peak (schematic). The
-transmitter does not instantiate the comparator yet, so its level, gate
-and bridge inputs are not wired to a live bridge in any channel bench
-(listed). tx_code_shift holds code 01 while VDD_CORE is absent and passes
-the logic's code once VDD_CORE is up.
+tx_residual_sense is a strobed latch with one PMOS input pair for each leg,
+because the sensed node sits near and below gnd_tx. It reads the bridge
+node of the leg that carries the freewheel current, behind the freewheel
+rppd and switch (about 12 Ohm, so 10 % of the 0.24 A peak gives 0.29 V): t2
+when its level input is high, after a rising edge, and t1 when it is low.
+The level input selects the tail of that leg's pair, so no switch sits in
+the signal path. The strobe is taken from the leg's own reverse PMOS gate,
+once it has risen almost back to VDD_TX, and opens an evaluation window of
+about 3 ns. The decision is held on VDD_CORE levels until the next strobe,
+high while the current is still in the drive direction. The residual bench
+gives an offset of at most 1.7 mV over the corners and 3.6 to 13.9 mV over
+10 mismatch samples at tt, against the 58 mV that is a fifth of the sensed
+voltage at 10 % of the peak (schematic, CI run of 224d044). tx instantiates
+the comparator with tx_edge's delayed level q, so every channel bench runs
+it on the live bridge, and the counter bench prints how many of its four
+pulses left a positive decision (residual_positive). tx_code_shift holds
+code 01 while VDD_CORE is absent and passes the logic's code once VDD_CORE
+is up.
 
 4.4 Logic implementation
 ------------------------
@@ -730,11 +744,11 @@ The calibration is optional, and every figure of section 5 is taken at code
 01 without it. It must not be run on the present transmitter, whose refresh
 path sets OUT against IN and fires no pulse with IN high (section 5). Once
 that is mended, the gate driver must hold IN static while busy is high
-(section 4.2) and route to the logic's residual input the sense instance of
-the leg that IN's present level reverses. With the present transmitter the
-model's residual at code 01 is already negative at tt, slow_cold and fast,
-so the calibration ends in the error there and keeps 01, and at slow it
-keeps code 11 (calib_bench on the fitted parameter files).
+(section 4.2). tx brings out one residual output for the leg that IN's
+present level uses. With the present transmitter the model's residual at
+code 01 is already negative at tt, slow_cold and fast, so the calibration
+ends in the error there and keeps 01, and at slow it keeps code 11
+(calib_bench on the fitted parameter files).
 
 8 Verification
 ==============
