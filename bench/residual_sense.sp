@@ -9,6 +9,10 @@ residual_sense bench: offset and decision time of the residual comparator
 .param leg   = 0
 .param start = -0.1
 .param step  = 0.01
+.param dip   = 1
+.param fall  = 27n
+.param high1 = {(1-2*leg)*step}
+.param high2 = {(2*leg-1)*step}
 
 * A near-balanced latch can stall the simulator ('timestep too small') after
 * a reset between runs. Every node gets 1 GOhm to ground, far above every
@@ -35,10 +39,12 @@ Vlevel      level    gnd_tx   PWL(0 0 5n {leg*vdd_tx})
 * offset. The first strobe sets the decision from a large input of the
 * opposite sign, the second decides the step.
 
-Vsource1    source_1 gnd_tx   PWL(0 {(1-2*leg)*start} 20n {(1-2*leg)*start} 20.1n {(1-2*leg)*step})
+Vsource1    source_1 gnd_tx   PWL(0 {(1-2*leg)*start} 20n {(1-2*leg)*start} 20.1n {high1}
++                                 {fall} {high1} {fall+0.1n} {(1-2*leg)*step})
 Rpath1      source_1 t1       12
 Cbridge1    t1       gnd_tx   5p
-Vsource2    source_2 gnd_tx   PWL(0 {(2*leg-1)*start} 20n {(2*leg-1)*start} 20.1n {(2*leg-1)*step})
+Vsource2    source_2 gnd_tx   PWL(0 {(2*leg-1)*start} 20n {(2*leg-1)*start} 20.1n {high2}
++                                 {fall} {high2} {fall+0.1n} {(2*leg-1)*step})
 Rpath2      source_2 t2       12
 Cbridge2    t2       gnd_tx   5p
 
@@ -53,18 +59,20 @@ Cbridge2    t2       gnd_tx   5p
 .param reverse_1 = {leg*vdd_tx}
 .param drive_2   = {leg*vdd_tx}
 .param reverse_2 = {(1-leg)*vdd_tx}
+.param second_1  = {dip*reverse_1+(1-dip)*vdd_tx}
+.param second_2  = {dip*reverse_2+(1-dip)*vdd_tx}
 
 Vgate1      gate_1   gnd_tx   PWL(0 0 5n {vdd_tx}
 +                                 13.40n {vdd_tx}  13.46n {drive_1}   13.90n {drive_1}   13.96n {reverse_1}
 +                                 14.20n {reverse_1} 14.26n {vdd_tx}
-+                                 25.40n {vdd_tx}  25.46n {drive_1}   25.90n {drive_1}   25.96n {reverse_1}
-+                                 26.20n {reverse_1} 26.26n {vdd_tx})
++                                 25.40n {vdd_tx}  25.46n {drive_1}   25.90n {drive_1}   25.96n {second_1}
++                                 26.20n {second_1}  26.26n {vdd_tx})
 Rgate1      gate_1   gp1      50
 Vgate2      gate_2   gnd_tx   PWL(0 0 5n {vdd_tx}
 +                                 13.40n {vdd_tx}  13.46n {drive_2}   13.90n {drive_2}   13.96n {reverse_2}
 +                                 14.20n {reverse_2} 14.26n {vdd_tx}
-+                                 25.40n {vdd_tx}  25.46n {drive_2}   25.90n {drive_2}   25.96n {reverse_2}
-+                                 26.20n {reverse_2} 26.26n {vdd_tx})
++                                 25.40n {vdd_tx}  25.46n {drive_2}   25.90n {drive_2}   25.96n {second_2}
++                                 26.20n {second_2}  26.26n {vdd_tx})
 Rgate2      gate_2   gp2      50
 
 * ----------------------------------------------------------------------------
@@ -134,14 +142,17 @@ print threshold_t2_from_low_mv threshold_t2_from_high_mv offset_mv
 * Decision time
 * ----------------------------------------------------------------------------
 * The reverse gate's rise at half VDD_TX to the output at half VDD_CORE, for
-* a step 5 mV beyond each threshold, from the opposite decision. The strobe
-* delay runs to the latch's tail gate at half VDD_TX. The supply current
-* still decays for over 10 ns after a window, so the idle current, taken
-* 5 to 10 ns after it, reads somewhat high.
+* a step 5 mV beyond each threshold. The pulse presets the drive direction,
+* so only a reversed current moves the output, and a step of the drive
+* direction must leave it high. The strobe delay runs to the latch's tail
+* gate at half VDD_TX. The supply current still decays for over 10 ns
+* after a window, so the idle current, taken 5 to 10 ns after it, reads
+* somewhat high.
 
 let times = vector(4)
 let strobes = vector(4)
 let idles = vector(4)
+let held_errors = 0
 let case = 0
 while case < 4
   let side = floor(case / 2)
@@ -157,15 +168,23 @@ while case < 4
   let level_out = v(residual) - v(vdd_core) / 2
   meas tran reverse_end when level_gate=0 rise=1 from=26n
   meas tran strobe when level_eval=0 fall=1 from=26n
-  meas tran answer when level_out=0 cross=1 from=26n
   meas tran idle avg i(vtx_supply) from=35n to=40n
-  let took = answer - reverse_end
+  meas tran final find level_out at=34n
+  if from gt 0
+    meas tran answer when level_out=0 fall=1 from=26n
+    let took = answer - reverse_end
+  else
+    let took = 0
+  end
+  let wrong = (from gt 0) * (final gt 0) + (from lt 0) * (final lt 0)
   let delay = strobe - reverse_end
   let drawn = -idle
   set took = "$&took"
   set delay = "$&delay"
   set drawn = "$&drawn"
+  set wrong = "$&wrong"
   setplot const
+  let held_errors = held_errors + $wrong
   let times[case] = $took
   let strobes[case] = $delay
   let idles[case] = $drawn
@@ -175,6 +194,50 @@ let decision_ns = 1e9 * vecmax(times)
 let strobe_ns = 1e9 * vecmax(strobes)
 let idle_ua = 1e6 * vecmax(idles)
 print decision_ns strobe_ns idle_ua
+
+* ----------------------------------------------------------------------------
+* Held decision
+* ----------------------------------------------------------------------------
+* From a reversed decision, on each leg: a pulse whose reverse gate never
+* dips (no strobe) must read the drive direction, and a node that stays at
+* 3 V for 0.15 ns after the reverse gate is back, then settles 20 mV into
+* the reverse, must read reversed.
+
+let case = 0
+while case < 4
+  let side = floor(case / 2)
+  let kind = case - 2 * side
+  alterparam leg = $&side
+  alterparam start = -0.1
+  alterparam step = -0.02
+  alterparam dip = $&kind
+  alterparam fall = 27n
+  alterparam high1 = -0.02
+  alterparam high2 = 0.02
+  if side eq 1
+    alterparam high1 = 0.02
+    alterparam high2 = -0.02
+  end
+  if kind eq 1
+    alterparam fall = 26.41n
+    if side eq 0
+      alterparam high1 = 3.0
+    else
+      alterparam high2 = 3.0
+    end
+  end
+  reset
+  tran 20p 36n 0 0.1n
+  meas tran settled_out find v(residual) at=36n
+  meas tran settled_core find v(vdd_core) at=36n
+  let high_out = settled_out gt settled_core / 2
+  let wrong = (kind eq 0) * (1 - high_out) + (kind eq 1) * high_out
+  set wrong = "$&wrong"
+  setplot const
+  let held_errors = held_errors + $wrong
+  let case = case + 1
+end
+print held_errors
 rusage time
 .endc
 

@@ -40,11 +40,35 @@ XCw     window_n gnd_tx   cap_cmim w=3.2u  l=3.2u                              ;
 XMxP    stretch  window_n vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
 XMxN    stretch  window_n gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
 
-* eval_n = not (stretch and rev_n)
+* settled = selected bridge node below about 1 V
+* The freewheel switch carries the node down from VDD_TX only after the
+* reverse PMOS lets go, so the node can still be near VDD_TX with the
+* current already reversed. The latch waits for it, and a node that stays
+* high carries a large current of the drive sense, which the preset gives.
+XMg1P   low_1    t1       vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1   ; weak, trips near 1 V
+XMg1N   low_1    t1       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMg2P   low_2    t2       vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
+XMg2N   low_2    t2       gnd_tx   gnd_tx  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMh1P   pick_1   level_n  vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMh1Q   pick_1   low_1    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMh1N   pick_1   level_n  h_1      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMh1M   h_1      low_1    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMh2P   pick_2   level    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMh2Q   pick_2   low_2    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMh2N   pick_2   level    h_2      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMh2M   h_2      low_2    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMjP1   settled  pick_1   vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMjP2   settled  pick_2   vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMjN1   settled  pick_1   j_1      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMjN2   j_1      pick_2   gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+
+* eval_n = not (stretch and rev_n and settled)
 XMeP1   eval_n   stretch  vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
 XMeP2   eval_n   rev_n    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMeN1   eval_n   stretch  e_1      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMeN2   e_1      rev_n    gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMeP3   eval_n   settled  vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMeN1   eval_n   stretch  e_1      gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
+XMeN2   e_1      rev_n    e_2      gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
+XMeN3   e_2      settled  gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Latch
@@ -89,11 +113,23 @@ XMsN    set_n    out_up   gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 XMcP    clear_n  out_down vdd_tx   vdd_tx  sg13_hv_pmos w=1u    l=0.4u  ng=1
 XMcN    clear_n  out_down gnd_tx   gnd_tx  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
-* held = not (set_n and held_n), held_n = not (clear_n and held)
+* preset_n low while either bridge PMOS is on, so that a pulse whose
+* reverse never reaches the bridge, and so gives no strobe, leaves the
+* decision in the drive direction, which is then the current's sense
+XMpP1   pulse    gp1      vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMpP2   pulse    gp2      vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMpN1   pulse    gp1      p_1      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMpN2   p_1      gp2      gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMpiP   preset_n pulse    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMpiN   preset_n pulse    gnd_tx   gnd_tx  sg13_hv_nmos w=1u    l=0.45u ng=1
+
+* held = not (set_n and held_n and preset_n), held_n = not (clear_n and held)
 XMaP1   held     set_n    vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
 XMaP2   held     held_n   vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMaN1   held     set_n    a_n      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMaN2   a_n      held_n   gnd_tx   gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMaP3   held     preset_n vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMaN1   held     set_n    a_n      gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
+XMaN2   a_n      held_n   a_m      gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
+XMaN3   a_m      preset_n gnd_tx   gnd_tx  sg13_hv_nmos w=3u    l=0.45u ng=1
 XMbP1   held_n   clear_n  vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
 XMbP2   held_n   held     vdd_tx   vdd_tx  sg13_hv_pmos w=2u    l=0.4u  ng=1
 XMbN1   held_n   clear_n  b_n      gnd_tx  sg13_hv_nmos w=2u    l=0.45u ng=1
