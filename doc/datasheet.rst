@@ -313,24 +313,27 @@ holds IN this way (section 8).
 4.3 Sense and code blocks
 -------------------------
 
-tx_residual_sense is a strobed latch with one PMOS input pair for each leg,
-because the sensed node sits near and below gnd_tx. It reads the bridge
-node of the leg that carries the freewheel current, behind the freewheel
-rppd and switch (about 12 Ohm, so 10 % of the 0.24 A peak gives 0.29 V): t2
-when its level input is high, after a rising edge, and t1 when it is low.
-The level input selects the tail of that leg's pair, so no switch sits in
-the signal path. The strobe is taken from the leg's own reverse PMOS gate,
-once it has risen almost back to VDD_TX, and opens an evaluation window of
-about 3 ns. The decision is held on VDD_CORE levels until the next strobe,
-high while the current is still in the drive direction. The residual bench
-gives an offset of at most 1.7 mV over the corners and 3.6 to 13.9 mV over
-10 mismatch samples at tt, against the 58 mV that is a fifth of the sensed
-voltage at 10 % of the peak (schematic, CI run of 224d044). tx instantiates
-the comparator with tx_edge's delayed level q, so every channel bench runs
-it on the live bridge, and the counter bench prints how many of its four
-pulses left a positive decision (residual_positive). tx_code_shift holds
-code 01 while VDD_CORE is absent and passes the logic's code once VDD_CORE
-is up.
+tx_residual_sense is a strobed latch with one PMOS input pair for each
+leg, because the sensed node sits near and below gnd_tx. It reads the
+bridge node of the leg that carries the freewheel current, behind the
+freewheel rppd and switch (about 12 Ohm, so 10 % of the 0.24 A peak gives
+0.29 V): t2 when its level input is high, after a rising edge, and t1 when
+it is low. The level input selects the tail of that leg's pair, so no
+switch sits in the signal path. The strobe is taken from the leg's own
+reverse PMOS gate, once it has risen almost back to VDD_TX, and opens an
+evaluation window of about 3 ns, in which the latch evaluates once the
+selected node has fallen below about 1 V, so that it does not read a node
+that the still-saturated freewheel switch holds high. Either bridge PMOS
+gate going low presets the held decision to the drive direction, so a
+pulse whose reverse never reaches the bridge, and so gives no strobe,
+reads the sense its current has. The decision is held on VDD_CORE levels
+until the next strobe, high while the current is still in the drive
+direction. tx instantiates the comparator with tx_edge's delayed level q,
+so every channel bench runs it on the live bridge, and the counter bench
+prints how many of its four pulses left a positive decision
+(residual_positive). Its offsets, decision time and held-decision cases
+are given in section 5. tx_code_shift holds code 01 while VDD_CORE is
+absent and passes the logic's code once VDD_CORE is up.
 
 4.4 Logic implementation
 ------------------------
@@ -744,8 +747,10 @@ The calibration is optional, and every figure of section 5 is taken at code
 01 without it. It must not be run on the present transmitter, whose refresh
 path sets OUT against IN and fires no pulse with IN high (section 5). Once
 that is mended, the gate driver must hold IN static while busy is high
-(section 4.2). tx brings out one residual output for the leg that IN's
-present level uses. With the present transmitter the model's residual at
+(section 4.2), and must release the logic's reset only once VDD_TX is
+up, because without it the residual output reads the drive direction.
+tx brings out one residual output for the leg that IN's present level
+uses. With the present transmitter the model's residual at
 code 01 is already negative at tt, slow_cold and fast, so the calibration
 ends in the error there and keeps 01, and at slow it keeps code 11
 (calib_bench on the fitted parameter files).

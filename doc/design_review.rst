@@ -20,7 +20,10 @@ ran their benches and cases of its own at commit 8fd977e (findings 23 to
 codes, refresh through an ordinary edge event, time-outs) was read by one
 more reviewer by hand calculation, given the requirement, the revised plan,
 the transmitter cells and the measured failures of commit 9d59654
-(findings 27 to 31). The table gives the failing
+(findings 27 to 31). The rebuilt residual comparator was read by one more
+reviewer, given the requirement, the plan and the cell with its bench, who
+ran it on the present transmitter with the coil pair and on a bridge of
+its own at commit d558d46 (findings 32 to 36). The table gives the failing
 case, its severity, the fix taken into the design, and the bench or run that
 covers it.
 
@@ -334,3 +337,51 @@ covers it.
      - Each bench's time-out is about three times its longest run on a
        quiet machine.
      - .ci/run on a clean clone, with its CPU time recorded in the README.
+   * - 32
+     - The strobe opens while the sensed bridge node is still falling from
+       VDD_TX, because the freewheel switch saturates for 0.1 to 0.2 ns after
+       the reverse PMOS turns off. At fast, code 01, the current is -19 mA
+       at the strobe with t2 still at 1.91 V, and the decision reads the
+       drive direction while the current passes zero by 14.7 % of the peak.
+     - serious
+     - Fixed. The latch evaluates only once the selected node has fallen
+       below about 1 V, inside the strobe window; a node that stays higher
+       carries a large current of the drive sense, which finding 33's
+       preset gives.
+     - the residual bench's case of a node held at 3 V for 0.15 ns after
+       the reverse gate is back, which reads wrong on the earlier cell
+       (row residual_held).
+   * - 33
+     - When the reverse gate never dips (code 00 at tt, slow and fast, code
+       01 at slow) no strobe fires and the previous decision stays, so the
+       logic reads an earlier pulse's sign.
+     - serious
+     - Fixed. Either bridge PMOS gate going low presets the held decision
+       to the drive direction, which is the current's sense when no
+       reverse arrives; a strobe then overwrites it.
+     - the residual bench's no-strobe case on both legs, from a reversed
+       decision (row residual_held).
+   * - 34
+     - The residual bench held the node static through the strobe with a
+       fixed gate dip, so it could not see findings 32 and 33.
+     - major
+     - Fixed for those two cases as above. A bench on the live bridge
+       against the coil current's sign is not built.
+     - the residual bench at every corner.
+   * - 35
+     - With VDD_TX absent and VDD_CORE up, residual reads 1.2 V, the drive
+       direction, at every code.
+     - minor
+     - The datasheet (section 7.2) asks for the logic's reset to be
+       released only once VDD_TX is up; the cell itself does not force
+       residual low without VDD_TX.
+     - none; a supply-order case is not in the residual bench.
+   * - 36
+     - The plan's port table for tx_residual_sense (sense, rev) does not
+       match the cell (t1, t2, gp1, gp2, level), and tx did not instantiate
+       it, so no channel bench carried it.
+     - minor
+     - Fixed in the project: tx instantiates it with tx_edge's delayed
+       level and brings out residual (datasheet, section 2). The plan's
+       table is not the project's to change.
+     - every channel bench, and the counter bench's printed decisions.

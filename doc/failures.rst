@@ -613,7 +613,25 @@ freewheel resistance of 434 Ohm, a front-end gain of 0.83 and a current
 error of 10.4 mA rms against 3 to 4 mA at the other corners, and the
 calibration bench kept code 10 there instead of the error. The effective
 loop resistance at tt moved by 8.7 % and at slow by 147 %. The comparator
-was taken out of tx again, so that the committed parameter files stay
-those of a well-conditioned fit. This failure is open: the transmitter
-part of the fit needs bounds or a start from the previous corner's values
-before the comparator is wired into tx.
+was taken out of tx again for a while. The transmitter fit now starts the
+simplex from two reverse times and two freewheel resistances and keeps the
+best fit, which gave slow_cold a freewheel resistance of 15.8 Ohm and a
+current error of 3.5 mA rms with the comparator in place, and the
+comparator went back into tx (commits 00e1ce3 and 9e2099a).
+
+1.37 Residual decisions taken too early or not at all
+-----------------------------------------------------
+
+A review of the rebuilt residual comparator on the present transmitter
+found two faults that its bench could not show (design review, findings
+32 and 33). The strobe opened as soon as the reverse PMOS's gate was back,
+while the freewheel switch, still saturated, held the bridge node at 1.5 to
+3.4 V for 0.1 to 0.2 ns, so at fast, code 01, the comparator read the drive
+direction with the current already 19 mA the other way. And a pulse whose
+reverse never reached the bridge gave no strobe, so the logic read the
+sign of an earlier pulse. The latch now waits for the selected node to fall
+below about 1 V inside the strobe window, and either bridge PMOS gate
+going low presets the held decision to the drive direction. The residual
+bench gained a case of each kind on both legs, from a reversed decision;
+the earlier cell gets all four wrong and the present one none at the four
+corners (row residual_held).

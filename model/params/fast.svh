@@ -5,24 +5,24 @@
 // fast, do not edit. TX_T_B_STEP is the planned 30 ps, because a run at
 // code 01 alone does not show it. Seconds, volts, ohms, henries.
 
-localparam real TX_T_LATENCY = 6.51568e-10;
-localparam real TX_T_A       = 4.41115e-10;
-localparam real TX_T_B01     = 3.82439e-10;
+localparam real TX_T_LATENCY = 6.51591e-10;
+localparam real TX_T_A       = 4.45214e-10;
+localparam real TX_T_B01     = 3.87548e-10;
 localparam real TX_T_B_STEP  = 3e-11;
-localparam real TX_V_DRIVE   = 3.16479;
-localparam real TX_R_LOOP    = 4.00699;
-localparam real TX_R_FW      = 12.6156;
+localparam real TX_V_DRIVE   = 3.14858;
+localparam real TX_R_LOOP    = 3.92572;
+localparam real TX_R_FW      = 12.5219;
 localparam real TX_L_COIL    = 5e-09;
 localparam real COUPLING     = 0.4;
-localparam real FE_GAIN      = 0.647471;
-localparam real FE_TAU_HP    = 1.6563e-09;
-localparam real FE_TAU_LP    = 8.73897e-11;
-localparam real FE_V_MID     = 0.659909;
-localparam real RX_V_T_H     = 0.0972196;
-localparam real RX_V_T_L     = 0.072413;
-localparam real RX_T_D_H     = 1.42009e-10;
-localparam real RX_T_D_L     = 1.53302e-10;
-localparam real RX_W_B_H     = 8.36694e-10;
-localparam real RX_W_B_L     = 8.15761e-10;
-localparam real RX_T_OUT_H   = 1.27025e-10;
-localparam real RX_T_OUT_L   = 1.32631e-10;
+localparam real FE_GAIN      = 0.647199;
+localparam real FE_TAU_HP    = 1.65361e-09;
+localparam real FE_TAU_LP    = 8.77935e-11;
+localparam real FE_V_MID     = 0.65991;
+localparam real RX_V_T_H     = 0.0972112;
+localparam real RX_V_T_L     = 0.0724097;
+localparam real RX_T_D_H     = 1.43141e-10;
+localparam real RX_T_D_L     = 1.53814e-10;
+localparam real RX_W_B_H     = 8.40138e-10;
+localparam real RX_W_B_L     = 8.15907e-10;
+localparam real RX_T_OUT_H   = 1.26994e-10;
+localparam real RX_T_OUT_L   = 1.32353e-10;
