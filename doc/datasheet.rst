@@ -367,7 +367,7 @@ the reset of section 4.2.
 The characteristics below are taken at the four corners of section 8, with
 the receiver core simulated from the C-only extraction of its layout and
 the transmitter, rx_por and the calibration blocks from their schematics,
-in the sign-off run of commit 224d044 (``.ci/run`` on a clean clone). Minimum
+in the sign-off run of commit 24874e9 (``.ci/run`` on a clean clone). Minimum
 and maximum are over the corners (fast, tt, slow, slow_cold), and the
 typical value is that of tt. A figure of a row that is not met is marked
 with its limit and stands in ``signoff/pending``.
@@ -383,21 +383,21 @@ with its limit and stands in ``signoff/pending``.
      - Unit
      - Limit, source
    * - Propagation delay, IN to OUT
-     - 0.949
-     - 1.284
-     - 2.008
+     - 0.950
+     - 1.285
+     - 2.006
      - ns
      - at most 3, extracted
    * - Pulse-width distortion
      - 16
      - 38
-     - 96
+     - 97
      - ps
      - at most 300, extracted
    * - Pulse-width distortion, 20 mismatch samples at tt
-     - 21
+     - 13
      - -
-     - 60
+     - 53
      - ps
      - at most 300, extracted
    * - PRBS7 errors at 500 Mb/s
@@ -431,21 +431,21 @@ with its limit and stands in ``signoff/pending``.
      - edges
      - 0, extracted
    * - Coil current rise over fall time
-     - 1.06
+     - 1.07
      - 1.54
      - 1.65
      - 
      - at least 1, schematic
    * - Opposite coil current after a pulse, share of peak
      - 0.6
-     - 13.6
-     - 21.6
+     - 13.9
+     - 21.1
      - %
      - at most 10, schematic (not met)
    * - Lowest E
      - -0.34
-     - -0.17
-     - 0.20
+     - -0.18
+     - 0.17
      - V
      - at least -0.5, extracted
    * - Highest E above VDD_RX
@@ -455,15 +455,15 @@ with its limit and stands in ``signoff/pending``.
      - V
      - at most 0.5, extracted
    * - Lowest t1 or t2
-     - -0.66
-     - -0.26
-     - -0.21
+     - -0.51
+     - -0.27
+     - -0.22
      - V
      - at least -0.5, schematic (not met)
    * - Highest t1 or t2 above VDD_TX
      - -0.26
      - 0.10
-     - 0.16
+     - 0.15
      - V
      - at most 0.5, schematic
    * - IN at mid-swing to 20 mA of coil current, tt and slow corners
@@ -479,27 +479,27 @@ with its limit and stands in ``signoff/pending``.
      - errors
      - 0, extracted
    * - Supply current of both supplies, 1 Mb/s, tt only
-     - 0.371
-     - 0.371
-     - 0.371
+     - 0.378
+     - 0.378
+     - 0.378
      - mA
      - at most 0.4, extracted
    * - Energy per bit, PRBS7 at 100 Mb/s, tt only
-     - 461
-     - 461
-     - 461
+     - 473
+     - 473
+     - 473
      - pJ/bit
      - at most 150 (stretch, not met), extracted
    * - Errors, transmitter at the opposite process corner
      - 0
      - 0
-     - 11
+     - 9
      - errors
      - 0, extracted (not met at fast)
    * - Propagation delay, transmitter at the opposite process corner
-     - 1.379
-     - 1.379
-     - 1.809
+     - 1.381
+     - 1.381
+     - 1.812
      - ns
      - at most 3, extracted (not measured at fast)
    * - Errors through refresh transitions, IN static
@@ -517,13 +517,25 @@ with its limit and stands in ``signoff/pending``.
    * - Residual comparator offset, no mismatch
      - 0.77
      - 0.77
-     - 1.71
+     - 0.77
      - mV
      - at most 10, schematic
+   * - Residual comparator offset, 10 mismatch samples at tt
+     - 1.1
+     - -
+     - 14.8
+     - mV
+     - at most 58, schematic
+   * - Residual comparator, wrong held decisions
+     - 0
+     - 0
+     - 0
+     - errors
+     - 0, schematic
    * - Residual comparator decision time
-     - 1.42
-     - 2.00
-     - 3.08
+     - 1.27
+     - 1.76
+     - 2.72
      - ns
      - at most 5, schematic
    * - Code level shifter delay
@@ -539,9 +551,9 @@ with its limit and stands in ``signoff/pending``.
      - outputs
      - 0, schematic
    * - Model propagation delay error, tt only
-     - 0.02
-     - 0.02
-     - 0.02
+     - 0.08
+     - 0.08
+     - 0.08
      - %
      - at most 10, model against extracted
    * - Blanking width W_b of ST_H and ST_L
@@ -553,9 +565,9 @@ with its limit and stands in ``signoff/pending``.
 
 Two rows of the transmitter are not met. At slow its reverse pulse does not
 pass the P taper, so the coil current only freewheels and t1 falls to
--0.66 V, and at the other corners the coil current passes zero after the
+-0.51 V, and at the other corners the coil current passes zero after the
 reverse phase by up to 22 % of the peak (design failures, sections 1.17,
-1.22, 1.24 and 1.33). The crossing bench loses 11 edges at fast, where the fast
+1.22, 1.24 and 1.33). The crossing bench loses 9 edges at fast, where the fast
 receiver's 0.78 ns blanking meets the slow transmitter's tail (section
 1.28). The margins of the receiver are thin at the slow corners: ST_H and
 ST_L fire 0.46 to 0.49 ns after E crosses V_mid +/- 0.1 V there, and the
@@ -569,7 +581,7 @@ trails rf_n by one inverter on the XOR gate of q (design review, finding
 21, and design failures, section 1.29). The calibration must therefore not
 be run on this transmitter yet. Its comparator and code level shifters meet
 their own rows at every corner, and the comparator's offset over 10
-mismatch samples at tt is 3.6 to 13.9 mV, against the 58 mV of its row.
+mismatch samples at tt is 1.1 to 14.8 mV, against the 58 mV of its row.
 
 The figure below shows the coil current and E over one rising and one
 falling edge of the counter bench at tt, slow_cold and fast, from the same
@@ -614,8 +626,8 @@ that of the transistor delay bench. CI runs it at tt, where the
 specification compares the two, and ``make model-params`` at all four
 corners writes the parameter files ``model/params/<corner>.svh``. The
 table below gives the fitted values of ``make model-params`` at commit
-d10b3c1, after the channel benches took trtol 14, whose files are the
-committed ones.
+c33ba26, with the residual comparator in tx, whose files are the committed
+ones.
 
 .. list-table::
    :header-rows: 1
@@ -626,34 +638,34 @@ committed ones.
      - slow_cold
      - fast
    * - Model tpd (transistors)
-     - 1.284 (1.284) ns
-     - 2.003 (2.008) ns
-     - 1.740 (1.749) ns
-     - 0.949 (0.949) ns
+     - 1.284 (1.285) ns
+     - 2.003 (2.006) ns
+     - 1.740 (1.750) ns
+     - 0.948 (0.950) ns
    * - Peak coil current
-     - 257 mA
-     - 272 mA
-     - 247 mA
-     - 235 mA
+     - 260 mA
+     - 276 mA
+     - 250 mA
+     - 236 mA
    * - Front-end gain, high-pass and low-pass time constants
-     - 0.65, 1.91 ns, 86 ps
-     - 0.65, 2.46 ns, 88 ps
-     - 0.66, 1.81 ns, 84 ps
-     - 0.65, 1.66 ns, 87 ps
+     - 0.65, 1.83 ns, 87 ps
+     - 0.65, 2.49 ns, 88 ps
+     - 0.66, 1.82 ns, 85 ps
+     - 0.65, 1.65 ns, 88 ps
    * - V_t of ST_H, ST_L
      - 102, 87 mV
      - 107, 91 mV
      - 138, 124 mV
      - 97, 72 mV
    * - T_D of ST_H, ST_L
-     - 0.21, 0.24 ns
-     - 0.44, 0.53 ns
+     - 0.21, 0.23 ns
+     - 0.45, 0.53 ns
      - 0.40, 0.47 ns
      - 0.14, 0.15 ns
    * - W_b of ST_H, ST_L
      - 1.02, 0.99 ns
-     - 1.33, 1.28 ns
-     - 1.39, 1.35 ns
+     - 1.32, 1.27 ns
+     - 1.39, 1.34 ns
      - 0.84, 0.82 ns
    * - Latch delay, set and reset
      - 0.19, 0.20 ns
@@ -664,7 +676,7 @@ committed ones.
 The firing delay is counted from the model's own E crossing, so that the
 model's threshold and delay together give the transistors' firing time.
 The transmitter values are effective fits and not device values. At slow,
-where the reverse does not reach the bridge, the fit gives R_LOOP 0.09 Ohm
+where the reverse does not reach the bridge, the fit gives R_LOOP 0.23 Ohm
 and V_DRIVE 1.74 V, and at the other corners the fitted reverse runs past
 zero, as the transistors' current does. T_B_STEP is the plan's 30 ps, since
 the block runs are at code 01 alone. The bench also reads the committed
@@ -673,7 +685,10 @@ the largest change of a fitted parameter against its own fit
 (params_change_pct). CI holds it to 2 % at tt. The effective loop
 resistance is the most sensitive value: the solver tolerance of the
 channel benches moved it by 9.9 % at tt and by 37 % at slow, where it is
-near zero.
+near zero. The transmitter fit starts from two reverse times and two
+freewheel resistances and keeps the best, because the current's tail
+leaves shallow minima far from the circuit (design failures, section
+1.36).
 
 Because T_D is counted from the model's own E crossing, the model's delay
 agrees with the transistors' for an isolated edge whatever the lobe's size.
@@ -843,15 +858,17 @@ below.
        and after the codes; reset in Icarus; the stock flow
      - failures, unknown outputs, violations, slack
 
-The CI run of commit 224d044 (``.ci/run`` on a clean clone with an empty
-HOME, 8 cores, no other load) took 11 minutes 48 seconds and 86 CPU
-minutes, against the budget of 150. The table below gives the analysis time
-that ngspice printed for each bench, as the longest single run and the sum
-over the bench's runs, mismatch samples included. The residual bench prints
-only its last analysis, so its time is taken from a separate run of the
-bench at the four corners side by side (about 37 s a run). The channel
-benches take trtol 14 from the channel fixture (design failures, section
-1.35).
+The CI run of commit 24874e9 (``.ci/run`` on a clean clone with an empty
+HOME and shared/ beside it, 8 cores, no other load) took 19 minutes 24
+seconds and 139 CPU minutes, against the budget of 150. The table below
+gives the analysis time that ngspice printed for each bench, as the
+longest single run and the sum over the bench's runs, mismatch samples
+included. The residual bench prints only its last analysis, so its time is
+taken from a separate run of the bench at the four corners side by side
+(about 77 s a run). The channel benches take trtol 14 from the channel
+fixture (design failures, section 1.35). With the residual comparator in
+tx they took about 70 % more than without it (86 CPU minutes in all in the
+run of commit 224d044).
 
 .. list-table::
    :header-rows: 1
@@ -862,52 +879,52 @@ benches take trtol 14 from the channel fixture (design failures, section
      - All runs
    * - cmti (50 and 130 kV/us)
      - 8
-     - 195 s
-     - 1325 s
+     - 336 s
+     - 2449 s
    * - delay (4 corners, 20 samples at tt, 10 at slow_cold)
      - 34
-     - 46 s
-     - 1305 s
+     - 75 s
+     - 2106 s
    * - prbs7
      - 4
-     - 212 s
-     - 758 s
+     - 387 s
+     - 1372 s
    * - residual_sense (4 corners, 10 samples at tt)
      - 14
-     - about 37 s
-     - about 520 s
+     - about 77 s
+     - about 1080 s
    * - energy
      - 1
-     - 217 s
-     - 217 s
-   * - crossing
-     - 4
-     - 44 s
-     - 150 s
+     - 335 s
+     - 335 s
    * - startup and startup_fired
      - 5
-     - 74 s
-     - 218 s
-   * - refresh
+     - 87 s
+     - 288 s
+   * - crossing
      - 4
-     - 24 s
-     - 95 s
+     - 51 s
+     - 187 s
    * - counter
      - 4
-     - 21 s
-     - 82 s
+     - 52 s
+     - 184 s
+   * - refresh
+     - 4
+     - 40 s
+     - 140 s
    * - model (block runs and the transistor delay bench, tt)
      - 1
-     - 80 s
-     - 80 s
+     - 99 s
+     - 99 s
    * - supply
      - 1
-     - 24 s
-     - 24 s
+     - 41 s
+     - 41 s
    * - code_shift
      - 4
      - 3 s
-     - 12 s
+     - 9 s
 
 Three circuit faults, one layout fault and one logic fault are planted as
 patches in ``tests/faults`` and must each be caught: the reverse timer of

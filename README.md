@@ -32,7 +32,7 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The table gives each row of the specification at the four corners, from the
-run of `.ci/run` on a clean clone of commit 224d044, which gave the verdicts
+run of `.ci/run` on a clean clone of commit 24874e9, which gave the verdicts
 SIGNOFF OPEN for altispan.toml and SIGNOFF PASS for rx_core.toml. The
 receiver core is simulated from the C-only extraction of its layout, and the
 transmitter, rx_por and the calibration blocks from their schematics. Every
@@ -45,16 +45,16 @@ bench ran but the figure could not be measured because edges were lost.
 | function_typical, PRBS7 errors | 0 | 0 | - | - | - | met |
 | prbs7, PRBS7 errors | 0 | 0 | 0 | 0 | 0 | met |
 | counter_pulse, false edges | 0 | 0 | 0 | 0 | 0 | met |
-| counter_slope, rise over fall time | >= 1.0 | 1.54 | 1.06 | 1.65 | 1.31 | met |
-| tpd, propagation delay | <= 3 ns | 1.28 ns | 2.00 ns | 1.75 ns | 0.95 ns | met |
-| pwd, pulse-width distortion | <= 300 ps | 38 ps | 93 ps | 96 ps | 16 ps | met |
-| pwd_mismatch, 20 samples | <= 300 ps | 21 to 60 ps | - | - | - | met |
+| counter_slope, rise over fall time | >= 1.0 | 1.54 | 1.07 | 1.65 | 1.31 | met |
+| tpd, propagation delay | <= 3 ns | 1.29 ns | 2.01 ns | 1.75 ns | 0.95 ns | met |
+| pwd, pulse-width distortion | <= 300 ps | 38 ps | 88 ps | 97 ps | 16 ps | met |
+| pwd_mismatch, 20 samples | <= 300 ps | 13 to 53 ps | - | - | - | met |
 | cmti, errors at 50 kV/us | 0 | 0 | 0 | 0 | 0 | met |
 | cmti_130, errors at 130 kV/us (stretch) | 0 | 0 | 0 | 0 | 0 | met |
-| supply_current, 1 Mb/s | <= 0.4 mA | 0.371 mA | - | - | - | met |
-| energy, 100 Mb/s PRBS7 (stretch) | <= 150 pJ/bit | 461 pJ/bit | - | - | - | printed |
+| supply_current, 1 Mb/s | <= 0.4 mA | 0.378 mA | - | - | - | met |
+| energy, 100 Mb/s PRBS7 (stretch) | <= 150 pJ/bit | 473 pJ/bit | - | - | - | printed |
 | startup, errors | 0 | 0 | 0 | 0 | 0 | met |
-| model_agreement, model against transistors | <= 10 % | 0.02 % | - | - | - | met |
+| model_agreement, model against transistors | <= 10 % | 0.08 % | - | - | - | met |
 | calibration_bench, failures | 0 | 0 | - | - | - | met |
 | calibration_reset, unknown outputs | 0 | 0 | - | - | - | met |
 | calibration_routed, violations | 0 | 0 | - | - | - | met |
@@ -72,15 +72,15 @@ alone.
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
-| e_lowest, lowest E | >= -0.5 V | -0.17 V | 0.20 V | 0.05 V | -0.34 V | met |
+| e_lowest, lowest E | >= -0.5 V | -0.18 V | 0.17 V | 0.04 V | -0.34 V | met |
 | e_highest, highest E above VDD_RX | <= 0.5 V | 0.12 V | -0.25 V | -0.08 V | 0.29 V | met |
-| bridge_lowest, lowest t1 or t2 | >= -0.5 V | -0.26 V | -0.66 V | -0.41 V | -0.21 V | pending |
-| bridge_highest, t1 or t2 above VDD_TX | <= 0.5 V | 0.10 V | -0.26 V | 0.16 V | -0.07 V | met |
-| opposite_current, share of the peak | <= 10 % | 13.6 % | 0.6 % | 21.6 % | 14.8 % | pending |
-| tx_latency_typical, tx_latency_slow | <= 0.9, 1.3 ns | 0.87 ns | 1.20 ns | 0.95 ns | - | met |
+| bridge_lowest, lowest t1 or t2 | >= -0.5 V | -0.27 V | -0.51 V | -0.41 V | -0.22 V | pending |
+| bridge_highest, t1 or t2 above VDD_TX | <= 0.5 V | 0.10 V | -0.26 V | 0.15 V | -0.06 V | met |
+| opposite_current, share of the peak | <= 10 % | 13.9 % | 0.6 % | 21.1 % | 14.9 % | pending |
+| tx_latency_typical, tx_latency_slow | <= 0.9, 1.3 ns | 0.88 ns | 1.20 ns | 0.95 ns | - | met |
 | counter_missed, lost isolated edges | 0 | 0 | 0 | 0 | 0 | met |
 | delay_mismatch_slow_cold, 10 samples | 0 errors | - | - | 0 in each | - | met |
-| crossing_errors | 0 | 0 | 0 | 0 | 11 | pending |
+| crossing_errors | 0 | 0 | 0 | 0 | 9 | pending |
 | crossing_tpd | <= 3 ns | 1.38 ns | 1.81 ns | 1.56 ns | n.m. | pending |
 | startup_fired, errors from the second edge | 0 | 0 | - | - | - | met |
 | refresh_errors, IN static | 0 | 2 | 2 | 0 | 2 | pending |
@@ -88,17 +88,21 @@ alone.
 | refresh_pulse, peak share of an IN edge's | >= 80 % | 0 % | 0 % | 0 % | 0 % | pending |
 | code_held, code_passed, wrong code outputs | 0 | 0 | 0 | 0 | 0 | met |
 | code_shift_delay | <= 10 ns | 2.45 ns | 3.99 ns | 2.58 ns | 1.66 ns | met |
-| residual_offset, no mismatch | <= 10 mV | 0.77 mV | 0.77 mV | 0.77 mV | 1.71 mV | met |
-| residual_offset_mismatch, 10 samples | <= 58 mV | 3.6 to 13.9 mV | - | - | - | met |
-| residual_decision | <= 5 ns | 2.00 ns | 3.08 ns | 2.32 ns | 1.42 ns | met |
+| residual_offset, no mismatch | <= 10 mV | 0.77 mV | 0.77 mV | 0.77 mV | 0.77 mV | met |
+| residual_offset_mismatch, 10 samples | <= 58 mV | 1.1 to 14.8 mV | - | - | - | met |
+| residual_held, wrong held decisions | 0 | 0 | 0 | 0 | 0 | met |
+| residual_decision | <= 5 ns | 1.76 ns | 2.72 ns | 1.99 ns | 1.27 ns | met |
 | model_params_current, fitted parameters against model/params | <= 2 % | 0 % | - | - | - | met |
 | rx_core.toml core_errors, drawn core alone | 0 | 0 | 0 | 0 | 0 | met |
 
 The same run prints the blanking width W_b of the delay bench (0.95, 1.21,
 1.27 and 0.80 ns at tt, slow, slow_cold and fast for ST_H), the current left
 after the reverse phase (33, 100, 10 and 36 % of the peak; at slow the
-reverse pulse does not reach the bridge) and the transmitter energy (911,
-680, 703 and 1147 pJ per edge). The drawn core passes DRC and LVS, holds
+reverse pulse does not reach the bridge), the transmitter energy (934, 704,
+719 and 1173 pJ per edge), and how many of the counter bench's four pulses
+the residual comparator in tx read as still in the drive direction (0, 4,
+0 and 0: the current passes zero after the reverse at tt, slow_cold and
+fast, and at slow no reverse reaches the bridge). The drawn core passes DRC and LVS, holds
 22,878 um2 and 898 fF of wiring, and its three planted faults (the
 stretcher's timer capacitor at the width of one finger, which moves the
 model's blanking, ST_L's hold wired to its own blanking, and ST_H's timer
@@ -144,28 +148,31 @@ is `.ci/run`. It also needs Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under FLOW_HOME, and KLayout, as installed on the
 build machine.
 
-The run of `.ci/run` on a clean clone of commit 224d044, with an empty HOME
-and no other load, exited 0 after 12 minutes on 8 cores and 86 CPU minutes
-in all, within the 150 that CI is held to. The analysis time that ngspice
-printed for each bench is given below, as the longest single run and the
-sum over the bench's runs. The residual bench prints only its last
-analysis, so its time comes from a separate run of the bench. The logic
-benches and the stock flow took about 2 CPU minutes together.
+The run of `.ci/run` on a clean clone of commit 24874e9, with an empty HOME,
+shared/ beside it and no other load, exited 0 after 19 minutes on 8 cores
+and 139 CPU minutes in all, within the 150 that CI is held to. The channel
+benches took about 70 % more than in the run of commit 224d044 (86 CPU
+minutes), which had the residual comparator outside tx. The analysis time
+that ngspice printed for each bench is given below, as the longest single
+run and the sum over the bench's runs. The residual bench prints only its
+last analysis, so its time comes from a separate run of the bench (about
+77 s a run). The logic benches and the stock flow took about 2 CPU minutes
+together.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| cmti (50 and 130 kV/us) | 8 | 195 s | 1325 s |
-| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 46 s | 1305 s |
-| prbs7 | 4 | 212 s | 758 s |
-| residual_sense (4 corners, 10 samples at tt) | 14 | about 37 s | about 520 s |
-| energy | 1 | 217 s | 217 s |
-| crossing | 4 | 44 s | 150 s |
-| startup and startup_fired | 5 | 74 s | 218 s |
-| refresh | 4 | 24 s | 95 s |
-| counter | 4 | 21 s | 82 s |
-| model (block runs and the transistor delay bench, tt) | 1 | 80 s | 80 s |
-| supply | 1 | 24 s | 24 s |
-| code_shift | 4 | 3 s | 12 s |
+| cmti (50 and 130 kV/us) | 8 | 336 s | 2449 s |
+| delay (4 corners, 20 samples at tt, 10 at slow_cold) | 34 | 75 s | 2106 s |
+| prbs7 | 4 | 387 s | 1372 s |
+| residual_sense (4 corners, 10 samples at tt) | 14 | about 77 s | about 1080 s |
+| energy | 1 | 335 s | 335 s |
+| startup and startup_fired | 5 | 87 s | 288 s |
+| crossing | 4 | 51 s | 187 s |
+| counter | 4 | 52 s | 184 s |
+| refresh | 4 | 40 s | 140 s |
+| model (block runs and the transistor delay bench, tt) | 1 | 99 s | 99 s |
+| supply | 1 | 41 s | 41 s |
+| code_shift | 4 | 3 s | 9 s |
 
 ## Layout of the repository
 
