@@ -14,11 +14,11 @@ ST_H fires RX_T_D_H after E rises above V_mid + RX_V_T_H, and ST_L fires RX_T_D_
 
 ## Parameters
 
-`params/<corner>.svh` holds one `localparam real` line for each parameter. `bench/model.py` fits them at its corner from one deck of block waveforms. The deck runs the transmitter, the coil pair and the extracted receiver core on one isolated rising and one falling edge, and ramps E of a second core slowly past each Schmitt threshold. `make model-params` runs the bench at all four corners and copies the files here.
+`params/<corner>.svh` holds one `localparam real` line for each parameter. `bench/model.py` fits them at its corner from one deck of block waveforms. The deck runs the transmitter, the coil pair and the extracted receiver core on one isolated rising and one falling edge, and ramps E of a second core slowly past each Schmitt threshold. `make model-params` runs the bench at all four corners and copies the files here. The bench also compares its fit with the committed file of its corner and prints the largest change of a fitted parameter (params_change_pct), which CI holds to 2 % at tt.
 
 | Name | Taken from |
 |---|---|
-| TX_T_LATENCY, TX_T_A, TX_T_B01, TX_V_DRIVE, TX_R_LOOP, TX_R_FW | least-squares fit of the model current to the coil current of both edges |
+| TX_T_LATENCY, TX_T_A, TX_T_B01, TX_V_DRIVE, TX_R_LOOP, TX_R_FW | least-squares fit of the model current to the coil current of both edges, the best of four starts (two reverse times, two freewheel resistances) |
 | TX_T_B_STEP | the planned 30 ps, because the block runs are at code 01 |
 | TX_L_COIL, COUPLING | the coil pair and the corner |
 | FE_GAIN, FE_TAU_HP, FE_TAU_LP | least-squares fit of E - V_mid, driven by the fitted current |
