@@ -868,7 +868,9 @@ taken from a separate run of the bench at the four corners side by side
 (about 77 s a run). The channel benches take trtol 14 from the channel
 fixture (design failures, section 1.35). With the residual comparator in
 tx they took about 70 % more than without it (86 CPU minutes in all in the
-run of commit 224d044).
+run of commit 224d044). A second run on a clean clone of commit da397cc, whose
+circuits and benches are those of 24874e9, took 17 minutes and 126 CPU
+minutes with the same figures.
 
 .. list-table::
    :header-rows: 1

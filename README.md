@@ -152,7 +152,11 @@ The run of `.ci/run` on a clean clone of commit 24874e9, with an empty HOME,
 shared/ beside it and no other load, exited 0 after 19 minutes on 8 cores
 and 139 CPU minutes in all, within the 150 that CI is held to. The channel
 benches took about 70 % more than in the run of commit 224d044 (86 CPU
-minutes), which had the residual comparator outside tx. The analysis time
+minutes), which had the residual comparator outside tx. A second run, on
+a clean clone of commit da397cc (documents on top of 24874e9), exited 0
+after 17 minutes and 126 CPU minutes with the same verdicts and figures,
+and `make prbs7` and `make test` passed in a fresh clone with an empty
+HOME. The analysis time
 that ngspice printed for each bench is given below, as the longest single
 run and the sum over the bench's runs. The residual bench prints only its
 last analysis, so its time comes from a separate run of the bench (about
