@@ -117,9 +117,9 @@ print residual_pct
 print opposite_pct
 print tx_latency_ns
 
-* residual decisions of the comparator on the live bridge, 20 ns after
-* each edge, counted where they say the current was left in the drive
-* direction
+* residual decisions of the comparator on the live bridge, 15 to 20 ns
+* after each edge, counted where they say the current was left in the
+* drive direction
 meas tran core_supply find v(xchannel.vdd_core) at=290n
 let core_half = core_supply / 2
 meas tran decision1 find v(xchannel.residual) at=320n
