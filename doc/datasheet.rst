@@ -372,6 +372,9 @@ and maximum are over the corners (fast, tt, slow, slow_cold), and the
 typical value is that of tt. A figure of a row that is not met is marked
 with its limit and stands in ``signoff/pending``.
 
+With fast transistors at 125 C, inside the specification's temperature
+range but outside these four corners, PRBS7 fails (section 8).
+
 .. list-table::
    :header-rows: 1
    :widths: 40 10 10 10 10 20
@@ -809,6 +812,19 @@ The transmitter supply and the coupling factor k follow the corner.
      - 3.6 V
      - -40 C
      - 0.4
+
+The specification's ranges also hold fast transistors at 125 C, which the
+four corners take only at -40 C. ``signoff/altispan_hot.toml`` runs the
+prbs7 and delay benches in CI at fast_hot_high (ff, passives bcs, 1.32 V
+and 3.6 V, 125 C, k 0.4) and fast_hot_low (the same at 1.08 V and 3.0 V).
+PRBS7 fails there. On the extracted core, prbs7 gives 83 errors at
+fast_hot_high and 43 at fast_hot_low, and the delay bench loses 11 and 5
+edges, so its pulse-width distortion is not measured (``signoff sim`` at
+commit 16915f2). The blanking (0.84 and 0.92 ns) ends while the freewheel
+tail of the coil current still holds E 0.35 to 0.46 V beyond V_mid, and the
+opposite Schmitt, whose threshold is lowest with fast transistors when hot
+(33 to 56 mV in the Schmitt bench), fires about 1.2 ns after the signal.
+Both rows stand in ``signoff/pending`` (design failures, section 1.38).
 
 Each channel bench ramps both supplies from zero in 10 ns, waits 300 ns for
 the power-on resets and the bias, and then applies its pattern. IN comes

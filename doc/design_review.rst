@@ -385,3 +385,9 @@ covers it.
        level and brings out residual (datasheet, section 2). The plan's
        table is not the project's to change.
      - every channel bench, and the counter bench's printed decisions.
+   * - 37
+     - Fast transistors at 125 C, inside the specification's range, were in
+       no CI corner. There the blanking ends inside the freewheel tail.
+     - major
+     - None yet; design failures, section 1.38.
+     - altispan_hot.toml, prbs7 and delay.

@@ -635,3 +635,47 @@ going low presets the held decision to the drive direction. The residual
 bench gained a case of each kind on both legs, from a reversed decision;
 the earlier cell gets all four wrong and the present one none at the four
 corners (row residual_held).
+
+1.38 Blanking that ends inside the tail with fast transistors when hot
+----------------------------------------------------------------------
+
+With ff transistors at 125 C (signoff/altispan_hot.toml) prbs7 gives 83
+errors at 1.32 V and 3.6 V and 43 at 1.08 V and 3.0 V on the extracted core,
+and the delay bench loses 11 and 5 edges (``signoff sim`` at commit
+16915f2). After a rising edge the blanking ends 0.84 ns after ST_H fires,
+while the freewheel tail of the coil current still holds E 0.35 V below
+V_mid. ST_L's input rests at about 0.9 of its trip current there (V_t 33 mV
+for ST_L and 56 mV for ST_H in the Schmitt bench), so it fires 0.3 ns later
+on the tail, and each false firing starts a blanking that then covers the
+next true lobe. A longer timer cannot mend it, because the tail needs about
+1.3 ns at these corners and slow_cold's blanking already ends within 0.2 ns
+of the next lobe. Three attempts held the blanking on a level instead,
+copies of each Schmitt's input stage that are live only while the other
+Schmitt's blanking runs and keep that blanking on while E stays beyond
+them. None was taken. The cells are on the local branch rx-tail-hold.
+
+- A copy at half the load current read the tail at rest with fast hot
+  transistors, so the blanking never ended. A copy at the same current as
+  the input stage released only through the small difference of the two
+  currents, 0.5 to 0.9 ns after E was back, and lost the next edge.
+- A copy at four times the input stage's trip current density, with an end
+  gate that latches once the pulse has ended (a tail sensed just after the
+  end started the pulse again), passed prbs7 at the locked and hot corners
+  on the schematic core. On the drawn core, with 10 to 12 fF of wiring on
+  each sense node, it came on only after the timer had run out at
+  fast_hot_low (4 errors), let go 0.5 to 0.7 ns late at tt, and lost 5 to 7
+  edges at slow_cold. A small copy of the bias current added to each
+  Schmitt's ladder raised V_t at fast_hot_high from 56 and 33 mV to 79 and
+  54 mV, and at slow_cold from 134 and 123 mV to 146 and 130 mV.
+- A complementary copy, whose load is driven from the other Schmitt's
+  coupled gate so that it gives way during the counter lobe and pulls hard
+  once E is back, cleared the delay bench at both hot corners on the drawn
+  core's extracted netlist with the devices edited in (tpd 1.16 and
+  1.39 ns, pulse-width distortion 19 and 22 ps), but lost 5 edges at slow
+  and at slow_cold. There the blanking ends within 0.1 ns of the next lobe
+  and the copies' gate load on gh and gl leaves ST_H too little overdrive.
+  The same netlist with the copies removed had no error at those corners.
+
+A sense with its own coupling and bias, near the input pair, and a
+blanking timer with a smaller spread than the present 1.64 are needed
+together. This failure is open.
