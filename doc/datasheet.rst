@@ -32,7 +32,7 @@ The block diagram below shows the channel.
 
     VDD_CORE domain          VDD_TX domain                             VDD_RX domain
     CLK, reset_n             IN -----> tx_edge --drive--> tx_driver --t1--+    +--coil_p--> rx_frontend --E--> rx_schmitt
-    tx_calibration --refresh-------->     |                H-bridge       |    |            (74 Ohm, high-pass,   ST_H, ST_L
+    tx_calibration  (refresh, 7.2)        |                H-bridge       |    |            (74 Ohm, high-pass,   ST_H, ST_L
         |   busy, error  --code--> tx_code_shift --> tx_fall_delay -rev-> |    |             V_mid bias)            |
         |                                       tx_por --hold-->  freewheel --t2--+  coil_n=gnd                 fire_h_n, fire_l_n
         +<--residual-- tx_residual_sense (in tx) <-- t1, t2, P gates      coil pair                                  |
@@ -62,7 +62,8 @@ following ports.
    * - tx
      - refresh
      - input
-     - every transition fires one drive pulse of IN's present polarity
+     - VDD_TX logic levels; every transition fires one drive pulse of IN's
+       present polarity
    * - tx
      - code1, code0
      - input
@@ -128,7 +129,8 @@ have the following ports. VDD_CORE (1.08 to 1.32 V) and VDD_TX share gnd_tx.
    * - tx_calibration
      - refresh
      - output
-     - to tx refresh, one transition for each measurement
+     - VDD_CORE levels, one transition for each measurement; does not
+       switch tx's refresh input (section 7.2)
    * - tx_calibration
      - code[1:0]
      - output
@@ -770,8 +772,24 @@ up, because without it the residual output reads the drive direction.
 tx brings out one residual output for the leg that IN's present level
 uses. With the present transmitter the model's residual at
 code 01 is already negative at tt, slow_cold and fast, so the calibration
-ends in the error there and keeps 01, and at slow it keeps code 11
-(calib_bench on the fitted parameter files).
+ends in the error there and keeps 01 (calib_bench on the fitted parameter
+files). At slow the model keeps code 11 because its code step is the plan's
+30 ps. On the transistors code 10 already reverses the current at slow
+(section 10.1), so the calibration there keeps 01.
+
+tx_calibration's refresh output swings to VDD_CORE and does not switch
+tx's refresh input, which needs VDD_TX levels. No level shifter for refresh
+is built, so the calibration cannot drive tx yet. A refresh input held at
+VDD_CORE's high level draws current from VDD_TX, so it must rest low.
+
+7.3 Supply decoupling
+---------------------
+
+tx holds no decoupling capacitance. Its bridge draws the coil current's
+peak (section 6.2) from VDD_TX within about 1 ns of each edge, so VDD_TX
+must be decoupled to gnd_tx beside tx. Every figure of this datasheet is
+taken with VDD_TX and VDD_RX applied at the cells' pins with no series
+impedance.
 
 8 Verification
 ==============
@@ -825,6 +843,9 @@ tail of the coil current still holds E 0.35 to 0.46 V beyond V_mid, and the
 opposite Schmitt, whose threshold is lowest with fast transistors when hot
 (33 to 56 mV in the Schmitt bench), fires about 1.2 ns after the signal.
 Both rows stand in ``signoff/pending`` (design failures, section 1.38).
+
+The supplies are applied at the cells' pins with no series impedance and
+no decoupling (section 7.3).
 
 Each channel bench ramps both supplies from zero in 10 ns, waits 300 ns for
 the power-on resets and the bias, and then applies its pattern. IN comes
