@@ -36,6 +36,10 @@ Rramp       ramp    xthreshold.e  100
 Breturn     return  0       V = 2 * v(xthreshold.xfrontend_mid) - v(xthreshold.e)
 XRreturn    return  xthreshold.xfrontend_mid  0  rppd  w=0.5u  l=25u
 
+* The threshold core's ramp stopped with a time step too small at reltol
+* 5e-4 on the extracted core of the stronger timer detector.
+.option reltol=1e-4
+
 .control
 save v(in) v(vdd) v(out) i(v.xchannel.vsense)
 +    v(xchannel.xrx.xcore.e) v(xchannel.xrx.xcore.xfrontend_mid)

@@ -38,21 +38,24 @@ XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; hold
 * Ctime is kept charged at rest and runs down through Rtime into blank_n, so
 * the timer draws no current at rest. It refills only once state has fallen,
 * so done stays high until the hold loop has let go.
-* Ctime is the gate of an NMOS and not a cap_cmim, whose wcs and bcs values
+* Ctime is the gate of a PMOS and not a cap_cmim, whose wcs and bcs values
 * would spread W_b by 1.5 together with rppd. The gate capacitance moves the
-* other way with the oxide, and it falls away once ramp is below the NMOS
-* threshold, so W_b ends sooner at slow_cold.
+* other way with the oxide, and it sets in only once ramp is a PMOS
+* threshold below vdd, which is later with slow transistors when cold, so
+* W_b there gains less than at the fast corners.
 XMfill     ramp    state   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; refills the timer within 0.3 ns
-XRtime     blank_n ramp    gnd    rppd w=1u    l=13u  ; 3.4 kOhm, W_b near 0.9 ns at typical when extracted
-XCtime     gnd     ramp    gnd    gnd  sg13_lv_nmos w=13.2u l=1u ng=2  ; about 200 fF above threshold
+XRtime     blank_n ramp    gnd    rppd w=1u    l=11.8u ; 3.1 kOhm, W_b near 1.0 ns at typical when extracted
+XCtime     vdd     ramp    vdd    vdd  sg13_lv_pmos w=20u   l=1u ng=8  ; about 300 fF once inverted, in the PMOS row's n-well
 
 * threshold detector
-* The first inverter reads the falling ramp near 0.4 vdd (0.44 vdd at fast,
-* 0.38 vdd at slow_cold in a run of the stretcher alone). A lower trip point
-* left the ramp creeping past the capacitor's knee at the slow corners and
-* stretched W_b there. XMkick makes the crossing regenerative.
-XMdet_p    ramp_n  ramp    vdd    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  ; trip point near 0.4 vdd
-XMdet_n    ramp_n  ramp    gnd    gnd  sg13_lv_nmos w=4u    l=0.13u ng=2  ; trip point near 0.4 vdd
+* The first inverter reads the falling ramp near 0.4 vdd. It is wide because
+* at 1.08 V with slow transistors when cold a small one has so little
+* current near its trip point that the ramp ran on to 0.30 vdd before
+* ramp_n switched, which spread W_b too far for a blanking that covers the
+* tail with fast transistors when hot and still ends before the next lobe
+* at slow_cold. XMkick makes the crossing regenerative.
+XMdet_p    ramp_n  ramp    vdd    vdd  sg13_lv_pmos w=8u    l=0.13u ng=4  ; trip point near 0.4 vdd
+XMdet_n    ramp_n  ramp    gnd    gnd  sg13_lv_nmos w=24u   l=0.13u ng=12 ; trip point near 0.4 vdd
 XMdone_np  done_n  ramp_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; low trip point
 XMdone_nn  done_n  ramp_n  gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; low trip point
 XMkick     ramp_n  done_n  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  ; regenerates ramp_n, loses to XMdet_n

@@ -481,8 +481,10 @@ def draw_stretch(name="rx_stretch", timer=True):
     joints = ["st_1", "st_2", "run_1", "out_p"]
     ports = ["fire_n", "por_n", "blank", "blank_n"]
     devices = read_devices("rx_stretch")
-    mos_timer = devices["XCtime"].model != "cap_cmim"
-    if timer and mos_timer:
+    capacitor = devices["XCtime"].model
+    if capacitor.endswith("pmos"):
+        pmos = pmos + ["XCtime"]
+    elif timer and capacitor.endswith("nmos"):
         nmos = nmos + ["XCtime"]
     cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks, joints, name=name)
     right = max(lower.right, upper.right) + 0.6
@@ -504,7 +506,7 @@ def draw_stretch(name="rx_stretch", timer=True):
     edge = res_x + 3 * pitch + 0.5
 
     # timer capacitor at the cell edge, top plate to ramp
-    if not mos_timer:
+    if capacitor == "cap_cmim":
         landing = edge + 0.8
         cap_x, cap_y = landing + 1.8, 1.6
         cap_w, _ = capacitor(cell, devices["XCtime"], cap_x, cap_y)
@@ -749,7 +751,7 @@ def draw_core(frontend, schmitt, stretch, latch):
     front = Placed(top, frontend, -AXIS, 0.0)
     front_right = front.edge(frontend.right)
 
-    # both timers right of E, segments H L L H and capacitors H L, dummies at the ends
+    # both timers right of E, segments H L L H between dummies
     resistor_device, capacitor_device = timer["XRtime"], timer["XCtime"]
     width, length = resistor_device.um("w"), resistor_device.um("l") / 2
     pitch = width + 1.0
@@ -766,13 +768,17 @@ def draw_core(frontend, schmitt, stretch, latch):
             continue
         place(top, "rppd", {"w": resistor_device.values["w"], "l": f"{length:.2f}u"}, x, res_y)
         heads.setdefault(owner, []).append(x + width / 2)
+    # an NMOS timer capacitor joins the row, a PMOS one sits in its stretcher's n-well
     x = first + 6 * pitch + 0.5
-    x = row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
-    for side in "hl":
-        drain, gate, source, bulk = capacitor_device.nodes
-        nodes = [drain, f"{gate}_{side}", source, bulk]
-        x = row.add(Device(f"XCtime_{side}", nodes, capacitor_device.model, capacitor_device.values), x)
-    row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
+    if capacitor_device.model.endswith("nmos"):
+        x = row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
+        for side in "hl":
+            drain, gate, source, bulk = capacitor_device.nodes
+            nodes = [drain, f"{gate}_{side}", source, bulk]
+            x = row.add(Device(f"XCtime_{side}", nodes, capacitor_device.model, capacitor_device.values), x)
+        row.dummy(capacitor_device.model, x, cap_finger, capacitor_device.um("l"))
+    else:
+        row.right = x
     timer_gnd = row.rail(first - 0.5, row.right + 0.6)
 
     # series joints under the segments, the outer pair on metal2 over the inner pair's metal1

@@ -5,24 +5,24 @@
 // tt, do not edit. TX_T_B_STEP is the planned 30 ps, because a run at
 // code 01 alone does not show it. Seconds, volts, ohms, henries.
 
-localparam real TX_T_LATENCY = 8.30928e-10;
-localparam real TX_T_A       = 5.93675e-10;
-localparam real TX_T_B01     = 4.27764e-10;
+localparam real TX_T_LATENCY = 8.30204e-10;
+localparam real TX_T_A       = 5.92744e-10;
+localparam real TX_T_B01     = 4.2658e-10;
 localparam real TX_T_B_STEP  = 3e-11;
-localparam real TX_V_DRIVE   = 2.92799;
-localparam real TX_R_LOOP    = 5.12561;
-localparam real TX_R_FW      = 14.2697;
+localparam real TX_V_DRIVE   = 2.94228;
+localparam real TX_R_LOOP    = 5.18232;
+localparam real TX_R_FW      = 14.3545;
 localparam real TX_L_COIL    = 5e-09;
 localparam real COUPLING     = 0.3;
-localparam real FE_GAIN      = 0.653379;
-localparam real FE_TAU_HP    = 1.83104e-09;
-localparam real FE_TAU_LP    = 8.65118e-11;
-localparam real FE_V_MID     = 0.599773;
-localparam real RX_V_T_H     = 0.102062;
-localparam real RX_V_T_L     = 0.0866243;
-localparam real RX_T_D_H     = 2.0541e-10;
-localparam real RX_T_D_L     = 2.33777e-10;
-localparam real RX_W_B_H     = 1.02169e-09;
-localparam real RX_W_B_L     = 9.89775e-10;
-localparam real RX_T_OUT_H   = 1.91786e-10;
-localparam real RX_T_OUT_L   = 1.99821e-10;
+localparam real FE_GAIN      = 0.652218;
+localparam real FE_TAU_HP    = 1.85599e-09;
+localparam real FE_TAU_LP    = 8.60255e-11;
+localparam real FE_V_MID     = 0.59977;
+localparam real RX_V_T_H     = 0.102272;
+localparam real RX_V_T_L     = 0.0868745;
+localparam real RX_T_D_H     = 2.05647e-10;
+localparam real RX_T_D_L     = 2.31829e-10;
+localparam real RX_W_B_H     = 1.07391e-09;
+localparam real RX_W_B_L     = 1.0468e-09;
+localparam real RX_T_OUT_H   = 1.9021e-10;
+localparam real RX_T_OUT_L   = 1.97928e-10;
