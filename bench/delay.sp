@@ -16,6 +16,12 @@ Rsource     pattern in      200
 * code 01
 Xchannel    in gnd_tx vdd_tx out vdd_tx gnd_tx vdd 0      channel
 
+* A mismatch sample at tt stopped with a time step too small on a static
+* node of tx_edge 150 ns into the run. A 1 TOhm shunt at every node lets it
+* through, and it moved the other runs' delay by at most 0.4 ps and their
+* pulse-width distortion by at most 0.8 ps.
+.option rshunt=1e12
+
 .control
 save v(in) v(gnd_tx) v(vdd_tx) v(vdd) v(out) i(v.xchannel.vsense) v(xchannel.xrx.xcore.blank_h) v(xchannel.xrx.xcore.blank_l)
 tran 1n 342n 0 0.5n
