@@ -222,9 +222,14 @@ trip point would sit in weak inversion. The bias is a resistor into a
 diode with no loop, so it needs no start-up circuit.
 
 A firing starts its stretcher, whose rppd timer into the gate capacitance
-of an NMOS gives a non-retriggerable blanking pulse of W_b. The gate
-capacitance moves against the resistor over the corners, which narrows the
-spread of W_b that an rppd and cap_cmim timer would have. While either
+of a PMOS gives a non-retriggerable blanking pulse of W_b. The gate
+capacitance moves against the resistor over the corners, and it sets in
+only once the ramp is a PMOS threshold below VDD, which is later with slow
+transistors when cold. A wide inverter reads the ramp, so that its trip
+point does not lag at the low supply when cold. Both narrow the spread of
+W_b, so one timer covers the freewheel tail with fast transistors when hot
+and still ends before the next edge's lobe with slow transistors when
+cold. While either
 blanking pulse runs, series switches cut the source of both input devices
 and pull-ups (ST_H) or pull-downs (ST_L) hold both at rest. This blanks the
 other Schmitt against the counter lobe and clears the one that fired, so no
@@ -248,12 +253,12 @@ OUT falling.
 
     IN        __/'''''''''''''''''''''''''''''''''''''''''''''''''''''''''
                  0
-    coil I    ______/''''''\__________    drive T_A 0.58 ns from 0.83 ns,
-                    ^0.83   ^1.41         reverse 0.42 ns, then freewheel
+    coil I    ______/''''''\__________    drive T_A 0.59 ns from 0.83 ns,
+                    ^0.83   ^1.42         reverse 0.43 ns, then freewheel
     E - V_mid ______/\    ________        signal lobe above V_t (102 mV),
                         \/                counter lobe below -V_t
-    fire_h_n  ''''''''''\_/''''''''''     ST_H fires 0.20 ns after E crosses
-    blank_h   __________/''''''''\____    W_b 1.02 ns from the firing, holds ST_L
+    fire_h_n  ''''''''''\_/''''''''''     ST_H fires 0.21 ns after E crosses
+    blank_h   __________/''''''''\____    W_b 1.07 ns from the firing, holds ST_L
     OUT       ____________/''''''''''''   latch 0.19 ns after the firing
                           ^1.28 ns        propagation delay
 
@@ -369,13 +374,13 @@ the reset of section 4.2.
 The characteristics below are taken at the four corners of section 8, with
 the receiver core simulated from the C-only extraction of its layout and
 the transmitter, rx_por and the calibration blocks from their schematics,
-in the sign-off run of commit 24874e9 (``.ci/run`` on a clean clone). Minimum
+in the sign-off run of commit dba5de1 (``signoff run`` in the working tree). Minimum
 and maximum are over the corners (fast, tt, slow, slow_cold), and the
 typical value is that of tt. A figure of a row that is not met is marked
 with its limit and stands in ``signoff/pending``.
 
-With fast transistors at 125 C, inside the specification's temperature
-range but outside these four corners, PRBS7 fails (section 8).
+Fast transistors at 125 C, inside the specification's temperature range
+but outside these four corners, are run as well (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -388,19 +393,19 @@ range but outside these four corners, PRBS7 fails (section 8).
      - Unit
      - Limit, source
    * - Propagation delay, IN to OUT
-     - 0.950
-     - 1.285
-     - 2.006
+     - 0.951
+     - 1.286
+     - 2.017
      - ns
      - at most 3, extracted
    * - Pulse-width distortion
-     - 16
-     - 38
+     - 15
+     - 37
      - 97
      - ps
      - at most 300, extracted
    * - Pulse-width distortion, 20 mismatch samples at tt
-     - 13
+     - 28
      - -
      - 53
      - ps
@@ -436,7 +441,7 @@ range but outside these four corners, PRBS7 fails (section 8).
      - edges
      - 0, extracted
    * - Coil current rise over fall time
-     - 1.07
+     - 1.06
      - 1.54
      - 1.65
      - 
@@ -498,15 +503,15 @@ range but outside these four corners, PRBS7 fails (section 8).
    * - Errors, transmitter at the opposite process corner
      - 0
      - 0
-     - 9
+     - 0
      - errors
-     - 0, extracted (not met at fast)
+     - 0, extracted
    * - Propagation delay, transmitter at the opposite process corner
-     - 1.381
-     - 1.381
-     - 1.812
+     - 1.096
+     - 1.382
+     - 1.816
      - ns
-     - at most 3, extracted (not measured at fast)
+     - at most 3, extracted
    * - Errors through refresh transitions, IN static
      - 0
      - 2
@@ -556,15 +561,15 @@ range but outside these four corners, PRBS7 fails (section 8).
      - outputs
      - 0, schematic
    * - Model propagation delay error, tt only
-     - 0.08
-     - 0.08
-     - 0.08
+     - 0.48
+     - 0.48
+     - 0.48
      - %
      - at most 10, model against extracted
    * - Blanking width W_b of ST_H and ST_L
-     - 0.78
-     - 0.95
-     - 1.27
+     - 0.87
+     - 1.01
+     - 1.25
      - ns
      - plan 1.07 to 1.45, extracted
 
@@ -572,12 +577,16 @@ Two rows of the transmitter are not met. At slow its reverse pulse does not
 pass the P taper, so the coil current only freewheels and t1 falls to
 -0.51 V, and at the other corners the coil current passes zero after the
 reverse phase by up to 22 % of the peak (design failures, sections 1.17,
-1.22, 1.24 and 1.33). The crossing bench loses 9 edges at fast, where the fast
-receiver's 0.78 ns blanking meets the slow transmitter's tail (section
-1.28). The margins of the receiver are thin at the slow corners: ST_H and
-ST_L fire 0.46 to 0.49 ns after E crosses V_mid +/- 0.1 V there, and the
-blanking of one edge ends 0.13 to 0.25 ns before the lobe of an edge 2 ns
-later crosses (delay bench waveforms at commit a6f816a).
+1.22, 1.24 and 1.33). The margins of the receiver are thin at the slow
+corners: ST_H and ST_L fire 0.46 to 0.49 ns after E crosses
+V_mid +/- 0.1 V there (delay bench waveforms at commit a6f816a), and the
+blanking of one edge ends 0.13 to 0.27 ns before the lobe of an edge 2 ns
+later crosses V_t (delay bench waveforms at commit dba5de1). The delay
+bench still had no error at slow, slow_cold and both hot corners with the
+timer resistor 10 % shorter or 8 % longer, and lost 3 edges at
+fast_hot_low 15 % shorter and 1 at slow 15 % longer (scratch runs with the
+resistor scaled in the extracted netlist of commit dba5de1; PRBS7 was not
+run at those values).
 
 The refresh rows are not met at any corner. With IN low the falling refresh
 transition sets OUT high against IN about 3 ns later (at tt, slow and fast),
@@ -589,8 +598,8 @@ their own rows at every corner, and the comparator's offset over 10
 mismatch samples at tt is 1.1 to 14.8 mV, against the 58 mV of its row.
 
 The figure below shows the coil current and E over one rising and one
-falling edge of the counter bench at tt, slow_cold and fast, from the same
-run. It is drawn by ``doc/plots/edge_pair.py`` from the bench's waveform
+falling edge of the counter bench at tt, slow_cold and fast, from the
+sign-off run of commit 24874e9, before the present blanking timer. It is drawn by ``doc/plots/edge_pair.py`` from the bench's waveform
 files.
 
 .. image:: plots/edge_pair.png
@@ -630,9 +639,8 @@ model on the delay bench's pattern, and compares its propagation delay with
 that of the transistor delay bench. CI runs it at tt, where the
 specification compares the two, and ``make model-params`` at all four
 corners writes the parameter files ``model/params/<corner>.svh``. The
-table below gives the fitted values of ``make model-params`` at commit
-c33ba26, with the residual comparator in tx, whose files are the committed
-ones.
+table below gives the values that the model bench fitted at the four
+corners at commit 879ffe7, whose files are the committed ones.
 
 .. list-table::
    :header-rows: 1
@@ -643,35 +651,35 @@ ones.
      - slow_cold
      - fast
    * - Model tpd (transistors)
-     - 1.284 (1.285) ns
-     - 2.003 (2.006) ns
-     - 1.740 (1.750) ns
-     - 0.948 (0.950) ns
+     - 1.280 (1.286) ns
+     - 1.997 (2.017) ns
+     - 1.740 (1.752) ns
+     - 0.947 (0.951) ns
    * - Peak coil current
      - 260 mA
      - 276 mA
      - 250 mA
      - 236 mA
    * - Front-end gain, high-pass and low-pass time constants
-     - 0.65, 1.83 ns, 87 ps
-     - 0.65, 2.49 ns, 88 ps
-     - 0.66, 1.82 ns, 85 ps
-     - 0.65, 1.65 ns, 88 ps
+     - 0.65, 1.86 ns, 86 ps
+     - 0.65, 2.52 ns, 87 ps
+     - 0.66, 1.85 ns, 84 ps
+     - 0.65, 1.67 ns, 87 ps
    * - V_t of ST_H, ST_L
      - 102, 87 mV
-     - 107, 91 mV
-     - 138, 124 mV
-     - 97, 72 mV
+     - 108, 91 mV
+     - 139, 125 mV
+     - 97, 73 mV
    * - T_D of ST_H, ST_L
      - 0.21, 0.23 ns
-     - 0.45, 0.53 ns
+     - 0.44, 0.53 ns
      - 0.40, 0.47 ns
      - 0.14, 0.15 ns
    * - W_b of ST_H, ST_L
-     - 1.02, 0.99 ns
-     - 1.32, 1.27 ns
-     - 1.39, 1.34 ns
-     - 0.84, 0.82 ns
+     - 1.07, 1.05 ns
+     - 1.36, 1.32 ns
+     - 1.34, 1.30 ns
+     - 0.93, 0.91 ns
    * - Latch delay, set and reset
      - 0.19, 0.20 ns
      - 0.31, 0.32 ns
@@ -681,8 +689,8 @@ ones.
 The firing delay is counted from the model's own E crossing, so that the
 model's threshold and delay together give the transistors' firing time.
 The transmitter values are effective fits and not device values. At slow,
-where the reverse does not reach the bridge, the fit gives R_LOOP 0.23 Ohm
-and V_DRIVE 1.74 V, and at the other corners the fitted reverse runs past
+where the reverse does not reach the bridge, the fit gives R_LOOP 0.27 Ohm
+and V_DRIVE 1.75 V, and at the other corners the fitted reverse runs past
 zero, as the transistors' current does. T_B_STEP is the plan's 30 ps, since
 the block runs are at code 01 alone. The bench also reads the committed
 parameter file of its corner, which the calibration bench uses, and prints
@@ -708,7 +716,7 @@ model, so the lobe's amplitude needs a figure of its own (listed).
 -------------
 
 The model carries the runs that are too long for the transistors. ``make
-model-prbs15`` and ``make model-cm-sweep`` were run at commit 9ccf7f2 with
+model-prbs15`` and ``make model-cm-sweep`` were run at commit 879ffe7 with
 each corner's parameter file. PRBS15 at 500 Mb/s (32,767 bits) gave no
 error at any corner. The common-mode sweep raises the slew of a 1 kV ground
 step during PRBS7 at 500 Mb/s by 1.25 from 50 kV/us until the first error
@@ -724,16 +732,16 @@ the first failing slew.
      - Falling ground step
    * - tt
      - 311, fails at 315 kV/us
-     - 294, fails at 298 kV/us
+     - 1000 kV/us, no failure
    * - slow
      - 343, fails at 347 kV/us
      - 306, fails at 311 kV/us
    * - slow_cold
      - 417, fails at 422 kV/us
-     - 142, fails at 144 kV/us
+     - 144, fails at 146 kV/us
    * - fast
-     - 290, fails at 294 kV/us
-     - 1000 kV/us, no failure
+     - 294, fails at 298 kV/us
+     - 249, fails at 252 kV/us
 
 At slow_cold with the falling step the ramp takes about 40 mV off the lobe
 of a rising data edge at E, the lobe then stays past V_t for less than the
@@ -835,14 +843,13 @@ The specification's ranges also hold fast transistors at 125 C, which the
 four corners take only at -40 C. ``signoff/altispan_hot.toml`` runs the
 prbs7 and delay benches in CI at fast_hot_high (ff, passives bcs, 1.32 V
 and 3.6 V, 125 C, k 0.4) and fast_hot_low (the same at 1.08 V and 3.0 V).
-PRBS7 fails there. On the extracted core, prbs7 gives 83 errors at
-fast_hot_high and 43 at fast_hot_low, and the delay bench loses 11 and 5
-edges, so its pulse-width distortion is not measured (``signoff sim`` at
-commit 16915f2). The blanking (0.84 and 0.92 ns) ends while the freewheel
-tail of the coil current still holds E 0.35 to 0.46 V beyond V_mid, and the
-opposite Schmitt, whose threshold is lowest with fast transistors when hot
-(33 to 56 mV in the Schmitt bench), fires about 1.2 ns after the signal.
-Both rows stand in ``signoff/pending`` (design failures, section 1.38).
+Both rows are met there. PRBS7 gives no error at either corner, and the
+delay bench gives a propagation delay of 1.149 and 1.384 ns and a
+pulse-width distortion of 19 and 32 ps (sign-off run of commit dba5de1).
+W_b of ST_H is 1.03 and 1.07 ns there, and the freewheel tail of the coil
+current needs about 0.91 and 0.99 ns before the opposite Schmitt, whose
+threshold is lowest with fast transistors when hot, no longer fires on it
+(design failures, section 1.38).
 
 The supplies are applied at the cells' pins with no series impedance and
 no decoupling (section 7.3).
@@ -968,7 +975,7 @@ minutes with the same figures.
 Three circuit faults, one layout fault and one logic fault are planted as
 patches in ``tests/faults`` and must each be caught: the reverse timer of
 the transmitter at the wrong length (counter_slope), the stretcher's timer
-capacitor at the width of one finger, which moves the model's blanking
+capacitor at the bias devices' length, which moves the model's blanking
 (core_errors), ST_L's hold switch wired to its own blanking (core_errors),
 ST_H's timer drawn at the width of the Schmitt ladders (core_errors), and
 the calibration keeping the code after the residual turned negative
@@ -979,11 +986,12 @@ the calibration keeping the code after the residual turned negative
 
 rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
 checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
-holds 22,878 um2 with 898 fF of extracted wiring (sign-off run of commit
-2dfda01). The front end lies at the bottom with E on the vertical axis, the
+holds 24,594 um2 with 924 fF of extracted wiring (sign-off run of commit
+879ffe7). The front end lies at the bottom with E on the vertical axis, the
 Schmitt pair at the top with its V_t resistors against the axis and dummies
 at the array ends, and the two stretchers on either side, ST_L's mirrored,
-with both timers interleaved right of E. ST_H has an NMOS and ST_L a PMOS
+with both timer resistors interleaved right of E and each timer capacitor
+in its stretcher's PMOS row. ST_H has an NMOS and ST_L a PMOS
 input, so the two Schmitt halves are complements and not mirror images.
 The picture is made by ``layout/snapshot.py`` from the built GDS.
 
@@ -1392,4 +1400,7 @@ step too small on the front end's coupling capacitor at 105 ns, so its
 thresholds were not measured there (79 and 48 mV at commit 4299ae1). These
 cases are listed in ``signoff/pending`` and in the design failures,
 sections 1.26 and 1.28. The channel with the transmitter die at the opposite process corner is
-the crossing bench of the CI run (section 5).
+the crossing bench of the CI run (section 5). These runs predate the
+blanking timer of commit 879ffe7 and were not repeated with it. With that
+timer the channel passes prbs7 and the delay bench at fast_hot_low in CI
+(section 8).

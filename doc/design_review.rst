@@ -387,7 +387,8 @@ covers it.
      - every channel bench, and the counter bench's printed decisions.
    * - 37
      - Fast transistors at 125 C, inside the specification's range, were in
-       no CI corner. There the blanking ends inside the freewheel tail.
+       no CI corner. There the blanking ended inside the freewheel tail.
      - major
-     - None yet; design failures, section 1.38.
+     - A wider blanking detector narrows the spread of W_b; design
+       failures, section 1.38.
      - altispan_hot.toml, prbs7 and delay.

@@ -421,8 +421,10 @@ tt and lost 8 edges there, because dl falls only through the small trip
 current once E is back. A transmitter whose reverse reaches the bridge at
 ss (sections 1.17, 1.22 and 1.24), or a blanking end that follows E through
 a detector that recovers within about 0.1 ns, is needed. With the faster
-Schmitt outputs of commit a6f816a the crossing bench at fast loses 9
-edges. This failure is open.
+Schmitt outputs of commit a6f816a the crossing bench at fast lost 9
+edges. It was closed by the timer of section 1.38 at commit 879ffe7, whose
+blanking of 0.89 ns at fast covers that tail: the sign-off run of that
+commit gave no crossing error at any corner.
 
 1.29 Refresh pulses that flip OUT
 ---------------------------------
@@ -647,12 +649,11 @@ while the freewheel tail of the coil current still holds E 0.35 V below
 V_mid. ST_L's input rests at about 0.9 of its trip current there (V_t 33 mV
 for ST_L and 56 mV for ST_H in the Schmitt bench), so it fires 0.3 ns later
 on the tail, and each false firing starts a blanking that then covers the
-next true lobe. A longer timer cannot mend it, because the tail needs about
-1.3 ns at these corners and slow_cold's blanking already ends within 0.2 ns
-of the next lobe. Three attempts held the blanking on a level instead,
-copies of each Schmitt's input stage that are live only while the other
-Schmitt's blanking runs and keep that blanking on while E stays beyond
-them. None was taken. The cells are on the local branch rx-tail-hold.
+next true lobe. Since slow_cold's blanking already ended within 0.2 ns of
+the next lobe, a longer timer seemed ruled out, and three attempts held the
+blanking on a level instead, copies of each Schmitt's input stage that are
+live only while the other Schmitt's blanking runs and keep that blanking on
+while E stays beyond them. None was taken.
 
 - A copy at half the load current read the tail at rest with fast hot
   transistors, so the blanking never ended. A copy at the same current as
@@ -676,6 +677,42 @@ them. None was taken. The cells are on the local branch rx-tail-hold.
   and the copies' gate load on gh and gl leaves ST_H too little overdrive.
   The same netlist with the copies removed had no error at those corners.
 
-A sense with its own coupling and bias, near the input pair, and a
-blanking timer with a smaller spread than the present 1.64 are needed
-together. This failure is open.
+The fourth attempt narrowed the spread of the timer instead and was taken
+at commit 879ffe7. Scratch runs of the delay bench on the extracted core of
+commit d77adeb, with the timer resistor scaled by 1.05 to 1.8, found the
+window for W_b of ST_H. The tail is covered from about 0.91 ns at
+fast_hot_high and 0.99 ns at fast_hot_low, and the next lobe is lost beyond
+about 1.35 ns at slow_cold and 1.32 ns at slow. The spread of 1.52 between
+slow_cold and fast_hot_high did not come from the RC, which was about
+0.67 ns at both, but from the detector and the capacitor.
+
+- At 1.08 V and -40 C with slow transistors the 2 um and 4 um detector had
+  so little current near its trip point that ramp_n crossed mid-supply only
+  once the ramp had fallen to 0.30 vdd, against 0.385 vdd at fast_hot_high.
+  A detector of 8 um and 24 um with a 12.2 um resistor brought the ratio of
+  W_b at slow_cold to that at fast_hot_low from 1.38 to 1.29 and passed
+  prbs7 at all six corners, but in the sign-off run of that working tree 2
+  of the 10 mismatch samples of the delay bench at slow_cold lost an edge
+  (W_b 1.34 ns), and the 130 kV/us stretch row gave 2 errors at slow_cold.
+- The timer capacitor became the gate of a 20 um by 1 um PMOS in the
+  stretcher's own n-well, with an 11.8 um resistor. Its capacitance sets in
+  only once the ramp is a PMOS threshold below vdd, which is later with
+  slow transistors when cold. On the new extraction the delay bench gives
+  W_b of ST_H 1.03 and 1.07 ns at fast_hot_high and fast_hot_low, 1.25 and
+  1.24 ns at slow and slow_cold, and 0.89 ns at fast (ratio 1.16 between
+  slow_cold and fast_hot_low), with no error. The delay bench still had
+  no error at slow, slow_cold and both hot corners with the resistor 10 %
+  shorter or 8 % longer, and lost 3 edges at fast_hot_low 15 % shorter and
+  1 at slow 15 % longer (scratch runs with the resistor scaled in the
+  extracted netlist of commit dba5de1). In the sign-off run of commit
+  dba5de1 PRBS7 and the ground steps at 50 and 130 kV/us gave no error at
+  the four corners, nor did the delay bench in its 10 mismatch samples at
+  slow_cold, and PRBS7 gave no error at fast_hot_high and fast_hot_low,
+  with a pulse-width distortion of 19 and 32 ps there. This failure is
+  closed.
+
+In scratch runs an NMOS on the ramp driven from ramp_n and a wider done_n
+stage narrowed nothing, and a copy of the bias current that raised V_t lost
+7 to 9 edges at slow and slow_cold. On an extraction of the wider detector
+the model's block deck stopped with a time step too small in its threshold
+core at fast and slow_cold, and it now runs at reltol 1e-4.

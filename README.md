@@ -143,9 +143,8 @@ the receiver core simulated from its extraction. `signoff/rx_core.toml`
 checks the drawn core alone: DRC, LVS, C-only extraction, the core bench
 and its three planted faults. `signoff/altispan_hot.toml` runs the prbs7
 and delay benches with fast transistors at 125 C at both supply ends, which
-the locked corners do not hold. PRBS7 fails there (83 and 43 errors on the
-extracted core, `signoff sim` at commit 16915f2), and both of its rows are
-pending. The last line of each run is the verdict, and
+the locked corners do not hold. Both of its rows are met there (sign-off
+run of commit dba5de1). The last line of each run is the verdict, and
 only SIGNOFF PASS is signed off. Everything that fails is on the pending
 list, `signoff/pending`, which CI prints. The continuous integration script
 is `.ci/run`. It also needs Icarus Verilog, Yosys, OpenROAD with
