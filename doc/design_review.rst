@@ -389,6 +389,6 @@ covers it.
      - Fast transistors at 125 C, inside the specification's range, were in
        no CI corner. There the blanking ended inside the freewheel tail.
      - major
-     - A wider blanking detector narrows the spread of W_b; design
-       failures, section 1.38.
+     - A wider detector and a PMOS-gate timer capacitor narrow the spread
+       of W_b; design failures, section 1.38.
      - altispan_hot.toml, prbs7 and delay.

@@ -481,10 +481,10 @@ def draw_stretch(name="rx_stretch", timer=True):
     joints = ["st_1", "st_2", "run_1", "out_p"]
     ports = ["fire_n", "por_n", "blank", "blank_n"]
     devices = read_devices("rx_stretch")
-    capacitor = devices["XCtime"].model
-    if capacitor.endswith("pmos"):
+    capacitor_model = devices["XCtime"].model
+    if capacitor_model.endswith("pmos"):
         pmos = pmos + ["XCtime"]
-    elif timer and capacitor.endswith("nmos"):
+    elif timer and capacitor_model.endswith("nmos"):
         nmos = nmos + ["XCtime"]
     cell, devices, lower, upper, channel = logic_cell("rx_stretch", nmos, pmos, tracks, joints, name=name)
     right = max(lower.right, upper.right) + 0.6
@@ -506,7 +506,7 @@ def draw_stretch(name="rx_stretch", timer=True):
     edge = res_x + 3 * pitch + 0.5
 
     # timer capacitor at the cell edge, top plate to ramp
-    if capacitor == "cap_cmim":
+    if capacitor_model == "cap_cmim":
         landing = edge + 0.8
         cap_x, cap_y = landing + 1.8, 1.6
         cap_w, _ = capacitor(cell, devices["XCtime"], cap_x, cap_y)
