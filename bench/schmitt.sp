@@ -20,7 +20,7 @@ schmitt bench: thresholds, rest current and firing delay of the Schmitt pair
 Xfrontend   coil_p coil_n e vdd gnd                                rx_frontend
 Xschmitt    e blank_h blank_h_n blank_l blank_l_n fire_h_n fire_l_n vdd_schmitt gnd
 +           rx_schmitt
-Xstretch_h  fire_h_n por_n blank_h blank_h_n vdd gnd               rx_stretch
+Xstretch_h  fire_h_n por_n blank_h blank_h_n vdd gnd               rx_stretch l_time=13u
 Xstretch_l  fire_l_n por_n blank_l blank_l_n vdd gnd               rx_stretch
 Xlatch      fire_h_n fire_l_n por_n out vdd gnd                    rx_latch
 

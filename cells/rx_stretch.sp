@@ -2,7 +2,10 @@
 * rx_stretch.sp    Non-retriggerable blanking pulse stretcher
 * ----------------------------------------------------------------------------
 
-.subckt rx_stretch fire_n por_n blank blank_n vdd gnd
+.subckt rx_stretch fire_n por_n blank blank_n vdd gnd l_time=11.8u
+
+* l_time is the timer resistor's length, which sets W_b. The core gives
+* ST_H's stretcher a longer one (rx_core).
 
 * state gate, state = nand(fire_n, run_n, por_n)
 * The hold loop closes through this lightly loaded gate and not through the
@@ -44,7 +47,7 @@ XMinv_n    blank_n blank   gnd    gnd  sg13_lv_nmos w=3u    l=0.13u ng=2  ; hold
 * threshold below vdd, which is later with slow transistors when cold, so
 * W_b there gains less than at the fast corners.
 XMfill     ramp    state   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  ; refills the timer within 0.3 ns
-XRtime     blank_n ramp    gnd    rppd w=1u    l=11.8u ; 3.1 kOhm, W_b near 1.0 ns at typical when extracted
+XRtime     blank_n ramp    gnd    rppd w=1u    l={l_time} ; 3.1 kOhm at 11.8 um, W_b near 1.0 ns at typical when extracted
 XCtime     vdd     ramp    vdd    vdd  sg13_lv_pmos w=20u   l=1u ng=8  ; about 300 fF once inverted, in the PMOS row's n-well
 
 * threshold detector

@@ -75,11 +75,26 @@ def read_text(cell):
 
 
 def read_ports(cell):
-    return re.search(rf"^\.subckt {cell} (.*)$", read_text(cell), re.M).group(1).split()
+    words = re.search(rf"^\.subckt {cell} (.*)$", read_text(cell), re.M).group(1).split()
+    return [word for word in words if "=" not in word]
 
 
-def read_devices(cell):
+def instance_params(cell, instance):
+    """The parameters that the cell gives one of its instances."""
+    line = re.search(rf"^{instance} (.*)$", read_text(cell), re.M).group(1)
+    return dict(word.split("=") for word in line.split() if "=" in word)
+
+
+def read_params(cell):
+    """The defaults of the cell's subcircuit parameters."""
+    words = re.search(rf"^\.subckt {cell} (.*)$", read_text(cell), re.M).group(1).split()
+    return dict(word.split("=") for word in words if "=" in word)
+
+
+def read_devices(cell, params=None):
+    """The cell's devices, with {name} values taken from params or the subcircuit's defaults."""
     text = read_text(cell)
+    known = {**read_params(cell), **(params or {})}
     devices = {}
     for line in text.splitlines():
         line = line.split(";")[0].strip()
@@ -87,6 +102,7 @@ def read_devices(cell):
             continue
         words = line.split()
         values = dict(word.split("=") for word in words if "=" in word)
+        values = {key: known[value[1:-1]] if value.startswith("{") else value for key, value in values.items()}
         nodes = [word for word in words[1:] if "=" not in word]
         model = nodes.pop()
         devices[words[0]] = Device(words[0], nodes, model, values)
@@ -745,15 +761,18 @@ def pickup(top, bus, placed, net, name):
 
 def draw_core(frontend, schmitt, stretch, latch):
     top = layout.create_cell("rx_core")
-    timer = read_devices("rx_stretch")
+    timers = {side: read_devices("rx_stretch", instance_params("rx_core", f"Xstretch_{side}")) for side in "hl"}
 
     # front end, E on the axis
     front = Placed(top, frontend, -AXIS, 0.0)
     front_right = front.edge(frontend.right)
 
-    # both timers right of E, segments H L L H between dummies
-    resistor_device, capacitor_device = timer["XRtime"], timer["XCtime"]
-    width, length = resistor_device.um("w"), resistor_device.um("l") / 2
+    # both timers right of E, segments H L L H between dummies, each timer in
+    # two segments of half its length, the dummies as long as the outer pair
+    resistor_device, capacitor_device = timers["h"]["XRtime"], timers["h"]["XCtime"]
+    lengths = {side: timers[side]["XRtime"].um("l") / 2 for side in "hl"}
+    assert timers["l"]["XRtime"].values["w"] == resistor_device.values["w"], "both timers share one width"
+    width = resistor_device.um("w")
     pitch = width + 1.0
     res_y = TIMER_Y + 1.5
     cap_finger = finger(capacitor_device)
@@ -764,9 +783,9 @@ def draw_core(frontend, schmitt, stretch, latch):
     for index, owner in enumerate("dhllhd"):
         x = first + index * pitch
         if owner == "d":
-            dummy_resistor(top, width, length, x, res_y, gnd_y)
+            dummy_resistor(top, width, lengths["h"], x, res_y, gnd_y)
             continue
-        place(top, "rppd", {"w": resistor_device.values["w"], "l": f"{length:.2f}u"}, x, res_y)
+        place(top, "rppd", {"w": resistor_device.values["w"], "l": f"{lengths[owner]:.2f}u"}, x, res_y)
         heads.setdefault(owner, []).append(x + width / 2)
     # an NMOS timer capacitor joins the row, a PMOS one sits in its stretcher's n-well
     x = first + 6 * pitch + 0.5
@@ -796,9 +815,9 @@ def draw_core(frontend, schmitt, stretch, latch):
     wire(top, "metal2", link, timer_gnd, link, front.y + frontend.gnd_y, STRAP)
 
     # bus over the front end
-    high = res_y + length + 0.28
     bus = Channel(top, BUS, front.y + frontend.top + BAND, pitch=BUS_PITCH)
     for side in "hl":
+        high = res_y + lengths[side] + 0.28
         for net, x in zip((f"blank_{side}_n", f"ramp_{side}"), heads[side]):
             via(top, x, high, 1, 2)
             bus.drop(net, x, high, 2)

@@ -5,24 +5,24 @@
 // fast, do not edit. TX_T_B_STEP is the planned 30 ps, because a run at
 // code 01 alone does not show it. Seconds, volts, ohms, henries.
 
-localparam real TX_T_LATENCY = 6.51228e-10;
-localparam real TX_T_A       = 4.43785e-10;
-localparam real TX_T_B01     = 3.85798e-10;
+localparam real TX_T_LATENCY = 6.51254e-10;
+localparam real TX_T_A       = 4.43774e-10;
+localparam real TX_T_B01     = 3.8582e-10;
 localparam real TX_T_B_STEP  = 3e-11;
-localparam real TX_V_DRIVE   = 3.15991;
-localparam real TX_R_LOOP    = 3.95923;
-localparam real TX_R_FW      = 12.5623;
+localparam real TX_V_DRIVE   = 3.15972;
+localparam real TX_R_LOOP    = 3.95697;
+localparam real TX_R_FW      = 12.5592;
 localparam real TX_L_COIL    = 5e-09;
 localparam real COUPLING     = 0.4;
-localparam real FE_GAIN      = 0.646217;
-localparam real FE_TAU_HP    = 1.66828e-09;
-localparam real FE_TAU_LP    = 8.74742e-11;
+localparam real FE_GAIN      = 0.646238;
+localparam real FE_TAU_HP    = 1.6683e-09;
+localparam real FE_TAU_LP    = 8.74886e-11;
 localparam real FE_V_MID     = 0.659908;
-localparam real RX_V_T_H     = 0.0973586;
-localparam real RX_V_T_L     = 0.0729217;
-localparam real RX_T_D_H     = 1.42461e-10;
-localparam real RX_T_D_L     = 1.52716e-10;
-localparam real RX_W_B_H     = 9.33834e-10;
-localparam real RX_W_B_L     = 9.14075e-10;
-localparam real RX_T_OUT_H   = 1.26137e-10;
-localparam real RX_T_OUT_L   = 1.3098e-10;
+localparam real RX_V_T_H     = 0.0973592;
+localparam real RX_V_T_L     = 0.0729379;
+localparam real RX_T_D_H     = 1.42486e-10;
+localparam real RX_T_D_L     = 1.52756e-10;
+localparam real RX_W_B_H     = 9.96157e-10;
+localparam real RX_W_B_L     = 9.14048e-10;
+localparam real RX_T_OUT_H   = 1.26134e-10;
+localparam real RX_T_OUT_L   = 1.30991e-10;

@@ -5,24 +5,24 @@
 // slow, do not edit. TX_T_B_STEP is the planned 30 ps, because a run at
 // code 01 alone does not show it. Seconds, volts, ohms, henries.
 
-localparam real TX_T_LATENCY = 1.09924e-09;
-localparam real TX_T_A       = 8.0798e-10;
-localparam real TX_T_B01     = 4.18227e-10;
+localparam real TX_T_LATENCY = 1.09935e-09;
+localparam real TX_T_A       = 8.07933e-10;
+localparam real TX_T_B01     = 4.18202e-10;
 localparam real TX_T_B_STEP  = 3e-11;
-localparam real TX_V_DRIVE   = 1.74574;
-localparam real TX_R_LOOP    = 0.270148;
-localparam real TX_R_FW      = 32.2238;
+localparam real TX_V_DRIVE   = 1.74548;
+localparam real TX_R_LOOP    = 0.267343;
+localparam real TX_R_FW      = 32.2223;
 localparam real TX_L_COIL    = 5e-09;
 localparam real COUPLING     = 0.2;
-localparam real FE_GAIN      = 0.648394;
-localparam real FE_TAU_HP    = 2.51992e-09;
-localparam real FE_TAU_LP    = 8.6623e-11;
+localparam real FE_GAIN      = 0.648371;
+localparam real FE_TAU_HP    = 2.52124e-09;
+localparam real FE_TAU_LP    = 8.66281e-11;
 localparam real FE_V_MID     = 0.539579;
-localparam real RX_V_T_H     = 0.107608;
-localparam real RX_V_T_L     = 0.0913897;
-localparam real RX_T_D_H     = 4.44631e-10;
-localparam real RX_T_D_L     = 5.29142e-10;
-localparam real RX_W_B_H     = 1.36053e-09;
-localparam real RX_W_B_L     = 1.31709e-09;
-localparam real RX_T_OUT_H   = 3.09001e-10;
-localparam real RX_T_OUT_L   = 3.17402e-10;
+localparam real RX_V_T_H     = 0.107581;
+localparam real RX_V_T_L     = 0.0913909;
+localparam real RX_T_D_H     = 4.44799e-10;
+localparam real RX_T_D_L     = 5.29216e-10;
+localparam real RX_W_B_H     = 1.43192e-09;
+localparam real RX_W_B_L     = 1.31742e-09;
+localparam real RX_T_OUT_H   = 3.09005e-10;
+localparam real RX_T_OUT_L   = 3.174e-10;

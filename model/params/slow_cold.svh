@@ -5,24 +5,24 @@
 // slow_cold, do not edit. TX_T_B_STEP is the planned 30 ps, because a run at
 // code 01 alone does not show it. Seconds, volts, ohms, henries.
 
-localparam real TX_T_LATENCY = 9.07716e-10;
-localparam real TX_T_A       = 6.47034e-10;
-localparam real TX_T_B01     = 4.74673e-10;
+localparam real TX_T_LATENCY = 9.07712e-10;
+localparam real TX_T_A       = 6.47052e-10;
+localparam real TX_T_B01     = 4.74687e-10;
 localparam real TX_T_B_STEP  = 3e-11;
 localparam real TX_V_DRIVE   = 2.74271;
-localparam real TX_R_LOOP    = 5.74021;
-localparam real TX_R_FW      = 15.7935;
+localparam real TX_R_LOOP    = 5.73976;
+localparam real TX_R_FW      = 15.7925;
 localparam real TX_L_COIL    = 5e-09;
 localparam real COUPLING     = 0.2;
-localparam real FE_GAIN      = 0.658621;
-localparam real FE_TAU_HP    = 1.8468e-09;
-localparam real FE_TAU_LP    = 8.40317e-11;
+localparam real FE_GAIN      = 0.658553;
+localparam real FE_TAU_HP    = 1.84837e-09;
+localparam real FE_TAU_LP    = 8.4013e-11;
 localparam real FE_V_MID     = 0.539633;
-localparam real RX_V_T_H     = 0.138664;
-localparam real RX_V_T_L     = 0.12463;
-localparam real RX_T_D_H     = 3.95363e-10;
-localparam real RX_T_D_L     = 4.70393e-10;
-localparam real RX_W_B_H     = 1.34218e-09;
-localparam real RX_W_B_L     = 1.30265e-09;
-localparam real RX_T_OUT_H   = 3.06106e-10;
+localparam real RX_V_T_H     = 0.138704;
+localparam real RX_V_T_L     = 0.124629;
+localparam real RX_T_D_H     = 3.95355e-10;
+localparam real RX_T_D_L     = 4.70406e-10;
+localparam real RX_W_B_H     = 1.40677e-09;
+localparam real RX_W_B_L     = 1.30269e-09;
+localparam real RX_T_OUT_H   = 3.06133e-10;
 localparam real RX_T_OUT_L   = 3.15794e-10;

@@ -5,24 +5,24 @@
 // tt, do not edit. TX_T_B_STEP is the planned 30 ps, because a run at
 // code 01 alone does not show it. Seconds, volts, ohms, henries.
 
-localparam real TX_T_LATENCY = 8.30204e-10;
-localparam real TX_T_A       = 5.92744e-10;
-localparam real TX_T_B01     = 4.2658e-10;
+localparam real TX_T_LATENCY = 8.30227e-10;
+localparam real TX_T_A       = 5.92747e-10;
+localparam real TX_T_B01     = 4.26613e-10;
 localparam real TX_T_B_STEP  = 3e-11;
-localparam real TX_V_DRIVE   = 2.94228;
-localparam real TX_R_LOOP    = 5.18232;
-localparam real TX_R_FW      = 14.3545;
+localparam real TX_V_DRIVE   = 2.94241;
+localparam real TX_R_LOOP    = 5.18203;
+localparam real TX_R_FW      = 14.3525;
 localparam real TX_L_COIL    = 5e-09;
 localparam real COUPLING     = 0.3;
-localparam real FE_GAIN      = 0.652218;
-localparam real FE_TAU_HP    = 1.85599e-09;
-localparam real FE_TAU_LP    = 8.60255e-11;
+localparam real FE_GAIN      = 0.652207;
+localparam real FE_TAU_HP    = 1.85703e-09;
+localparam real FE_TAU_LP    = 8.60275e-11;
 localparam real FE_V_MID     = 0.59977;
 localparam real RX_V_T_H     = 0.102272;
-localparam real RX_V_T_L     = 0.0868745;
-localparam real RX_T_D_H     = 2.05647e-10;
-localparam real RX_T_D_L     = 2.31829e-10;
-localparam real RX_W_B_H     = 1.07391e-09;
-localparam real RX_W_B_L     = 1.0468e-09;
-localparam real RX_T_OUT_H   = 1.9021e-10;
-localparam real RX_T_OUT_L   = 1.97928e-10;
+localparam real RX_V_T_L     = 0.0868708;
+localparam real RX_T_D_H     = 2.05616e-10;
+localparam real RX_T_D_L     = 2.3204e-10;
+localparam real RX_W_B_H     = 1.13813e-09;
+localparam real RX_W_B_L     = 1.04674e-09;
+localparam real RX_T_OUT_H   = 1.90215e-10;
+localparam real RX_T_OUT_L   = 1.97895e-10;
