@@ -229,7 +229,11 @@ transistors when cold. A wide inverter reads the ramp, so that its trip
 point does not lag at the low supply when cold. Both narrow the spread of
 W_b, so one timer covers the freewheel tail with fast transistors when hot
 and still ends before the next edge's lobe with slow transistors when
-cold. While either
+cold. ST_H's timer resistor is 10 % longer than ST_L's (13 against
+11.8 um): ST_H's blanking holds ST_L, whose threshold is the lower one with
+fast transistors when hot, through the tail that follows a rising edge,
+while ST_L's blanking ends close to the next rising edge's lobe at slow.
+While either
 blanking pulse runs, series switches cut the source of both input devices
 and pull-ups (ST_H) or pull-downs (ST_L) hold both at rest. This blanks the
 other Schmitt against the counter lobe and clears the one that fired, so no
@@ -258,7 +262,7 @@ OUT falling.
     E - V_mid ______/\    ________        signal lobe above V_t (102 mV),
                         \/                counter lobe below -V_t
     fire_h_n  ''''''''''\_/''''''''''     ST_H fires 0.21 ns after E crosses
-    blank_h   __________/''''''''\____    W_b 1.07 ns from the firing, holds ST_L
+    blank_h   __________/''''''''\____    W_b 1.14 ns from the firing, holds ST_L
     OUT       ____________/''''''''''''   latch 0.19 ns after the firing
                           ^1.28 ns        propagation delay
 
@@ -374,7 +378,7 @@ the reset of section 4.2.
 The characteristics below are taken at the four corners of section 8, with
 the receiver core simulated from the C-only extraction of its layout and
 the transmitter, rx_por and the calibration blocks from their schematics,
-in the sign-off run of commit dba5de1 (``signoff run`` in the working tree). Minimum
+in the sign-off run of commit bd8c50a (``signoff run`` in the working tree). Minimum
 and maximum are over the corners (fast, tt, slow, slow_cold), and the
 typical value is that of tt. A figure of a row that is not met is marked
 with its limit and stands in ``signoff/pending``.
@@ -395,13 +399,13 @@ but outside these four corners, are run as well (section 8).
    * - Propagation delay, IN to OUT
      - 0.951
      - 1.286
-     - 2.017
+     - 2.064
      - ns
      - at most 3, extracted
    * - Pulse-width distortion
-     - 15
+     - 16
      - 37
-     - 97
+     - 104
      - ps
      - at most 300, extracted
    * - Pulse-width distortion, 20 mismatch samples at tt
@@ -509,7 +513,7 @@ but outside these four corners, are run as well (section 8).
    * - Propagation delay, transmitter at the opposite process corner
      - 1.096
      - 1.382
-     - 1.816
+     - 1.833
      - ns
      - at most 3, extracted
    * - Errors through refresh transitions, IN static
@@ -561,15 +565,15 @@ but outside these four corners, are run as well (section 8).
      - outputs
      - 0, schematic
    * - Model propagation delay error, tt only
-     - 0.48
-     - 0.48
-     - 0.48
+     - 0.36
+     - 0.36
+     - 0.36
      - %
      - at most 10, model against extracted
    * - Blanking width W_b of ST_H and ST_L
      - 0.87
-     - 1.01
-     - 1.25
+     - 1.07
+     - 1.32
      - ns
      - plan 1.07 to 1.45, extracted
 
@@ -581,12 +585,16 @@ reverse phase by up to 22 % of the peak (design failures, sections 1.17,
 corners: ST_H and ST_L fire 0.46 to 0.49 ns after E crosses
 V_mid +/- 0.1 V there (delay bench waveforms at commit a6f816a), and the
 blanking of one edge ends 0.13 to 0.27 ns before the lobe of an edge 2 ns
-later crosses V_t (delay bench waveforms at commit dba5de1). The delay
-bench still had no error at slow, slow_cold and both hot corners with the
-timer resistor 10 % shorter or 8 % longer, and lost 3 edges at
-fast_hot_low 15 % shorter and 1 at slow 15 % longer (scratch runs with the
-resistor scaled in the extracted netlist of commit dba5de1; PRBS7 was not
-run at those values).
+later crosses V_t (delay bench waveforms at commit dba5de1, before ST_H's
+timer was lengthened). At slow the propagation delay grows with either
+timer: ST_H's 10 % longer resistor raised it from 2.017 to 2.064 ns
+(sign-off runs of commits dba5de1 and bd8c50a), and both timers 11 and
+14 % longer took it to 2.197 and 2.542 ns, the latter with a pulse-width
+distortion of 447 ps (scratch runs with the resistors scaled in the
+extracted netlist of commit 094e426). At fast_hot_rx_high_tx_low PRBS7
+lost 11 edges with both timers 3 % longer than at commit 094e426 and none
+with 4.5 % (the same scratch runs), so ST_H's timer, 10 % longer, keeps
+about 5 % of its resistance in hand there.
 
 The refresh rows are not met at any corner. With IN low the falling refresh
 transition sets OUT high against IN about 3 ns later (at tt, slow and fast),
@@ -640,7 +648,7 @@ that of the transistor delay bench. CI runs it at tt, where the
 specification compares the two, and ``make model-params`` at all four
 corners writes the parameter files ``model/params/<corner>.svh``. The
 table below gives the values that the model bench fitted at the four
-corners at commit 879ffe7, whose files are the committed ones.
+corners at commit bd8c50a, whose files are the committed ones.
 
 .. list-table::
    :header-rows: 1
@@ -651,9 +659,9 @@ corners at commit 879ffe7, whose files are the committed ones.
      - slow_cold
      - fast
    * - Model tpd (transistors)
-     - 1.280 (1.286) ns
-     - 1.997 (2.017) ns
-     - 1.740 (1.752) ns
+     - 1.282 (1.286) ns
+     - 1.997 (2.064) ns
+     - 1.740 (1.751) ns
      - 0.947 (0.951) ns
    * - Peak coil current
      - 260 mA
@@ -676,10 +684,10 @@ corners at commit 879ffe7, whose files are the committed ones.
      - 0.40, 0.47 ns
      - 0.14, 0.15 ns
    * - W_b of ST_H, ST_L
-     - 1.07, 1.05 ns
-     - 1.36, 1.32 ns
-     - 1.34, 1.30 ns
-     - 0.93, 0.91 ns
+     - 1.14, 1.05 ns
+     - 1.43, 1.32 ns
+     - 1.41, 1.30 ns
+     - 1.00, 0.91 ns
    * - Latch delay, set and reset
      - 0.19, 0.20 ns
      - 0.31, 0.32 ns
@@ -716,7 +724,7 @@ model, so the lobe's amplitude needs a figure of its own (listed).
 -------------
 
 The model carries the runs that are too long for the transistors. ``make
-model-prbs15`` and ``make model-cm-sweep`` were run at commit 879ffe7 with
+model-prbs15`` and ``make model-cm-sweep`` were run at commit bd8c50a with
 each corner's parameter file. PRBS15 at 500 Mb/s (32,767 bits) gave no
 error at any corner. The common-mode sweep raises the slew of a 1 kV ground
 step during PRBS7 at 500 Mb/s by 1.25 from 50 kV/us until the first error
@@ -840,16 +848,21 @@ The transmitter supply and the coupling factor k follow the corner.
      - 0.4
 
 The specification's ranges also hold fast transistors at 125 C, which the
-four corners take only at -40 C. ``signoff/altispan_hot.toml`` runs the
-prbs7 and delay benches in CI at fast_hot_high (ff, passives bcs, 1.32 V
-and 3.6 V, 125 C, k 0.4) and fast_hot_low (the same at 1.08 V and 3.0 V).
-Both rows are met there. PRBS7 gives no error at either corner, and the
-delay bench gives a propagation delay of 1.149 and 1.384 ns and a
-pulse-width distortion of 19 and 32 ps (sign-off run of commit dba5de1).
-W_b of ST_H is 1.03 and 1.07 ns there, and the freewheel tail of the coil
-current needs about 0.91 and 0.99 ns before the opposite Schmitt, whose
-threshold is lowest with fast transistors when hot, no longer fires on it
-(design failures, section 1.38).
+four corners take only at -40 C, and the two supplies are separate, so each
+end of one range meets each end of the other. ``signoff/altispan_hot.toml``
+runs the prbs7 and delay benches in CI with ff transistors, bcs passives,
+125 C and k 0.4 at four supply pairs: fast_hot_high (VDD_RX 1.32 V,
+VDD_TX 3.6 V), fast_hot_low (1.08 V, 3.0 V), fast_hot_rx_high_tx_low
+(1.32 V, 3.0 V) and fast_hot_rx_low_tx_high (1.08 V, 3.6 V). Both rows are
+met at all four. PRBS7 gives no error, and the delay bench gives a
+propagation delay of 1.149, 1.384, 1.292 and 1.236 ns and a pulse-width
+distortion of 18, 32, 41 and 24 ps, with W_b of ST_H 1.11, 1.13, 1.11 and
+1.14 ns (sign-off run of commit bd8c50a). With VDD_TX at 3.0 V the reverse
+pulse does not pass the P taper, so the coil current freewheels from its
+peak, and at VDD_RX 1.32 V the Schmitts are fastest; ST_L, whose threshold
+is the lower one with fast transistors when hot, then needs ST_H's
+blanking to last longer than about 1.06 ns (design failures, sections
+1.38 and 1.39).
 
 The supplies are applied at the cells' pins with no series impedance and
 no decoupling (section 7.3).
@@ -987,10 +1000,11 @@ the calibration keeping the code after the residual turned negative
 rx_core is drawn by ``layout/rx_core.py`` from the kit's PCells and is
 checked by the kit's DRC deck and by LVS in ``signoff/rx_core.toml``. It
 holds 24,594 um2 with 924 fF of extracted wiring (sign-off run of commit
-879ffe7). The front end lies at the bottom with E on the vertical axis, the
+bd8c50a). The front end lies at the bottom with E on the vertical axis, the
 Schmitt pair at the top with its V_t resistors against the axis and dummies
 at the array ends, and the two stretchers on either side, ST_L's mirrored,
-with both timer resistors interleaved right of E and each timer capacitor
+with both timer resistors interleaved right of E (ST_H's segments and the
+row's dummies 6.5 um long, ST_L's 5.9 um) and each timer capacitor
 in its stretcher's PMOS row. ST_H has an NMOS and ST_L a PMOS
 input, so the two Schmitt halves are complements and not mirror images.
 The picture is made by ``layout/snapshot.py`` from the built GDS.

@@ -392,3 +392,9 @@ covers it.
      - A wider detector and a PMOS-gate timer capacitor narrow the spread
        of W_b; design failures, section 1.38.
      - altispan_hot.toml, prbs7 and delay.
+   * - 38
+     - The hot corners took both supplies at one end. At VDD_RX 1.32 V with
+       VDD_TX 3.0 V ST_L fired on the freewheel tail.
+     - major
+     - ST_H's timer resistor is 10 % longer; design failures, section 1.39.
+     - altispan_hot.toml, both crossings.

@@ -716,3 +716,48 @@ stage narrowed nothing, and a copy of the bias current that raised V_t lost
 7 to 9 edges at slow and slow_cold. On an extraction of the wider detector
 the model's block deck stopped with a time step too small in its threshold
 core at fast and slow_cold, and it now runs at reltol 1e-4.
+
+1.39 Blanking that ends inside the tail at VDD_RX 1.32 V with VDD_TX 3.0 V
+--------------------------------------------------------------------------
+
+The hot configuration took both supplies at the same end. At the crossing of
+VDD_RX 1.32 V with VDD_TX 3.0 V (fast_hot_rx_high_tx_low, ff, passives bcs,
+125 C, k 0.4) PRBS7 gave 53 errors and the delay bench lost 5 edges on the
+extracted core of commit 094e426, while the other crossing, 1.08 V with
+3.6 V, gave none (``signoff sim`` at commit 8cb0342). The waveforms of the
+first rising edge show the cause. At VDD_TX 3.0 V the reverse pulse does
+not pass the P2 taper (gp2 stays at VDD_TX), so the coil current freewheels
+from its 0.24 A peak, while at 3.6 V the reverse reaches the bridge. ST_H's
+blanking (W_b about 1.04 ns) ended while E was still 0.36 V below V_mid, and ST_L,
+whose threshold is the lower one with fast transistors when hot and whose
+input stage is fastest at 1.32 V, fired 0.45 ns later on the tail. At
+fast_hot_low the same tail meets a slower ST_L and a blanking that ends
+about 0.07 ns later, and no edge is lost.
+
+Scratch runs on the extracted netlist of commit 094e426 measured the room
+on both sides. Both timer resistors 3 % longer (W_b of ST_H 1.057 ns) left
+11 PRBS7 errors at the crossing, and 4.5 % longer none. At slow, ST_L's
+blanking of a falling edge ends as the next rising lobe crosses ST_H's
+threshold, so the propagation delay there grows with it: both timers 5, 8,
+11 and 14 % longer gave 2.050, 2.096, 2.197 and 2.542 ns against 2.017 ns,
+the last with a pulse-width distortion of 447 ps.
+
+- The detector PMOS at 2 um or 16 um, or its NMOS at 12 um, changed W_b at
+  every corner alike and widened its ratio between slow and the crossing
+  from 1.20 to 1.23 to 1.29. Not taken.
+- A PMOS copy of the bias current into ST_L's gate ladder, which raises its
+  V_t most where the bias current is largest, left 3 errors at the crossing
+  and took the pulse-width distortion at slow from 91 to 160 ps. Not taken.
+- ST_H's timer resistor alone 10 % longer (13 um, W_b of ST_H 1.11 ns at
+  the crossing) passes, since the tail after a rising edge is ST_L's to
+  ignore and ST_L's own blanking, which ends near the next lobe at slow,
+  keeps 11.8 um. Taken at commit bd8c50a: rx_stretch takes its timer
+  length as a parameter, and rx_core gives ST_H's stretcher 13 um. In the
+  sign-off run of that commit PRBS7 gives no error at the four hot corners
+  and the four locked corners, the delay bench's pulse-width distortion is
+  41 ps at the crossing, and the propagation delay at slow is 2.064 ns.
+  This failure is closed.
+
+The transmitter's reverse, which does not reach the bridge at slow nor with
+VDD_TX at 3.0 V and fast transistors when hot, stays open (sections 1.24
+and 1.33).
