@@ -74,9 +74,13 @@ def read_text(cell):
     return re.sub(r"\n\+", " ", open(f"cells/{cell}.sp").read())
 
 
+def subckt_words(cell):
+    """The words after the cell's name on its .subckt line: ports, then parameters."""
+    return re.search(rf"^\.subckt {cell} (.*)$", read_text(cell), re.M).group(1).split()
+
+
 def read_ports(cell):
-    words = re.search(rf"^\.subckt {cell} (.*)$", read_text(cell), re.M).group(1).split()
-    return [word for word in words if "=" not in word]
+    return [word for word in subckt_words(cell) if "=" not in word]
 
 
 def instance_params(cell, instance):
@@ -87,8 +91,7 @@ def instance_params(cell, instance):
 
 def read_params(cell):
     """The defaults of the cell's subcircuit parameters."""
-    words = re.search(rf"^\.subckt {cell} (.*)$", read_text(cell), re.M).group(1).split()
-    return dict(word.split("=") for word in words if "=" in word)
+    return dict(word.split("=") for word in subckt_words(cell) if "=" in word)
 
 
 def read_devices(cell, params=None):
