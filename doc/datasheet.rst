@@ -588,7 +588,7 @@ blanking of one edge ends 0.13 to 0.27 ns before the lobe of an edge 2 ns
 later crosses V_t (delay bench waveforms at commit dba5de1, before ST_H's
 timer was lengthened). At slow the propagation delay grows with either
 timer: ST_H's 10 % longer resistor raised it from 2.017 to 2.064 ns
-(sign-off runs of commits dba5de1 and bd8c50a), and both timers 11 and
+(sign-off runs of commits dba5de1 and bd8c50a, extracted core), and both timers 11 and
 14 % longer took it to 2.197 and 2.542 ns, the latter with a pulse-width
 distortion of 447 ps (scratch runs with the resistors scaled in the
 extracted netlist of commit 094e426). At fast_hot_rx_high_tx_low PRBS7
@@ -857,7 +857,8 @@ VDD_TX 3.6 V), fast_hot_low (1.08 V, 3.0 V), fast_hot_rx_high_tx_low
 met at all four. PRBS7 gives no error, and the delay bench gives a
 propagation delay of 1.149, 1.384, 1.292 and 1.236 ns and a pulse-width
 distortion of 18, 32, 41 and 24 ps, with W_b of ST_H 1.11, 1.13, 1.11 and
-1.14 ns (sign-off run of commit bd8c50a). With VDD_TX at 3.0 V the reverse
+1.14 ns (sign-off run of commit bd8c50a, extracted core, transmitter
+from its schematic). With VDD_TX at 3.0 V the reverse
 pulse does not pass the P taper, so the coil current freewheels from its
 peak, and at VDD_RX 1.32 V the Schmitts are fastest; ST_L, whose threshold
 is the lower one with fast transistors when hot, then needs ST_H's

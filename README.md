@@ -144,7 +144,7 @@ checks the drawn core alone: DRC, LVS, C-only extraction, the core bench
 and its three planted faults. `signoff/altispan_hot.toml` runs the prbs7
 and delay benches with fast transistors at 125 C at both supply ends and at
 their two crossings, which the locked corners do not hold. Both of its rows
-are met there (sign-off run of commit bd8c50a). The last line of each run is the verdict, and
+are met there (sign-off run of commit bd8c50a, extracted core). The last line of each run is the verdict, and
 only SIGNOFF PASS is signed off. Everything that fails is on the pending
 list, `signoff/pending`, which CI prints. The continuous integration script
 is `.ci/run`. It also needs Icarus Verilog, Yosys, OpenROAD with
